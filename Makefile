@@ -1,0 +1,40 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+PYTHON ?= python3
+
+.PHONY: all cells test pytest signoff transfer clock clean
+
+all: cells dwa
+
+cells: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells -N $*.spice $<
+	@test -s $@
+
+# MAIN JOB: DC transfer of the whole modulator at tt
+transfer: all
+	signoff sim signoff/ctdsm.toml dc_code --corner tt --at vin_dc=-0.6,0,0.4,0.6
+
+# TESTS
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
+	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
+	done
+
+clock:
+	$(PYTHON) benches/make_clock.py benches/clock_32mhz.inc
+
+clean:
+	rm -rf build spec
+include mk/dwa.mk

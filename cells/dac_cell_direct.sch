@@ -1,0 +1,71 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -800 0 0 {name=p0 lab=outp}
+C {devices/iopin.sym} -400 -760 0 0 {name=p1 lab=outn}
+C {devices/iopin.sym} -400 -720 0 0 {name=p2 lab=d}
+C {devices/iopin.sym} -400 -680 0 0 {name=p3 lab=db}
+C {devices/iopin.sym} -400 -640 0 0 {name=p4 lab=vbn}
+C {devices/iopin.sym} -400 -600 0 0 {name=p5 lab=vbnc}
+C {devices/iopin.sym} -400 -560 0 0 {name=p6 lab=avss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=M1
+W=19.5
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -630 0 1 {name=l1 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 180 -600 0 0 {name=l2 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 220 -570 0 1 {name=l3 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 220 -600 0 1 {name=l4 sig_type=std_logic lab=avss}
+T {sink without cascode. W is 2.5 % under the unit because its drain sits near 0.52 V, not 0.2 V} 140 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -600 0 0 {name=M3
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 -630 0 1 {name=l5 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 540 -600 0 0 {name=l6 sig_type=std_logic lab=d}
+C {devices/lab_pin.sym} 580 -570 0 1 {name=l7 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 580 -600 0 1 {name=l8 sig_type=std_logic lab=avss}
+T {steering switch, d high sinks from outp} 500 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 -600 0 0 {name=M4
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 940 -630 0 1 {name=l9 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 900 -600 0 0 {name=l10 sig_type=std_logic lab=db}
+C {devices/lab_pin.sym} 940 -570 0 1 {name=l11 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 940 -600 0 1 {name=l12 sig_type=std_logic lab=avss}
+T {steering switch} 860 -540 0 0 0.2 0.2 {}
+T {vbnc stays unconnected: a cascode would cost the 0.1 V of compliance that the summing node needs} -400 -1000 0 0 0.3 0.3 {}

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readers who had only the requirements and the plan.
+They worked concrete cases by hand and with small behavioural loop models. A second reading of the plan
+added four cases (R1 to R4 below). Every fix is now part of the plan. The last column names the run that
+covers the case, or the part that will carry it while that part is not built; such parts stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The noise transfer function was solved for a peak gain of 1.5 (3.52 dB), above the 3.5 dB limit.
+     - serious
+     - Peak gain 1.49 (3.46 dB), coefficients solved again.
+     - Row ``ntf_peak`` of the model bench, with a unit test above 3.5 dB. The model is not built yet.
+   * - 2
+     - The SNDR budget used the linear SQNR (77 dB). A sample-level loop gives 71 dB for a -6 dBFS tone
+       just under 50 kHz, whose fifth harmonic falls in band, and the 64 dB row held by 0.3 dB.
+     - serious
+     - SQNR is budgeted from sample-level runs. The model reports the worst of five tones in 45 to 55 kHz.
+       Comparator offset sigma at most 5 mV.
+     - Row ``sndr`` at every corner. The model is not built yet.
+   * - 3
+     - A trim code taken from R1 C1 alone misses the op-amps' own gain loss (7.8 % for opamp1, 14.5 % for
+       opamp2 at 30 MHz), and two corners sat on the end codes.
+     - serious
+     - The code comes from an .ac of a replica integrator1, op-amp included. Trim law
+       C = C_nom (0.70 + 0.10 code). opamp2 UGF at least 60 MHz.
+     - ``dc_code`` prints ``trim_code`` and ``ugf_error_pct`` at every corner. Project row ``trim_residue``
+       holds the residue within 6 %.
+   * - 4
+     - The common-mode table assumed a pfet_01v8_lvt threshold of at most 0.6 V, but the kit gives 0.68 to
+       0.70 V at ss_cold. Every window closed, and vref = 0.8 V sat above the PMOS input range.
+     - serious
+     - vref = 0.4 V across two R1 units in parallel, input CM 0.70 V, VG1 at 0.55 V, tails of at most
+       0.15 V with weak-inversion pairs, summing node held at 0.52 V by a CM sink and shunt, and a
+       low-compliance direct DAC cell.
+     - ``headroom`` bench at ss_cold with input CM 0.65 and 0.75 V (project row ``headroom``, every margin
+       at least 50 mV). ``vtoi_loop`` and ``startup`` at ss_cold.
+   * - 5
+     - A ladder CM fixed at 0.60 V, while the summing node follows the input CM, scales every threshold by
+       1.19 at ss_cold and costs 2 to 4 dB.
+     - serious
+     - The ladder CM comes from a replica of the summer's weights with the same CM currents. The ladder
+       runs at about 50 uA with 0.5 pF on each tap.
+     - ``thresholds`` bench at ss_cold and ss_hot with input CM 0.65, 0.70 and 0.75 V (project rows
+       ``thresholds`` and ``ladder_cm``).
+   * - 6
+     - 15 whole-loop transients of 10 to 12 CPU-min each, plus planted faults on loop rows, cannot finish
+       in 30 minutes on 8 cores.
+     - serious
+     - ``transfer`` runs at three inputs, so 13 loop transients, each from a settled start. Planted faults
+       sit on block benches.
+     - CI prints the CPU time of ``dc_code`` at ss_cold and the wall time of the whole run.
+   * - 7
+     - A 50 Ohm bench source also drives Ru, so the gain error was 0.80 % of reading, and quantization
+       error leaked back through Ru into the source.
+     - minor
+     - 25 Ohm bench source, stated in the datasheet as the largest driver impedance.
+     - Every loop bench drives the inputs through 25 Ohm. The model run at ff_cold with 0 and 25 Ohm and the
+       ``agreement`` row come with the model, which is not built yet.
+   * - 8
+     - The built loop delay was budgeted at 0.03 T, but retime, duty error and the summing-node pole add
+       to about 0.07 T.
+     - minor
+     - Budget 0.57 T. The model solves the coefficients again for the delay measured on transistors.
+     - ``dc_code`` prints ``loop_delay_ns``. Rows ``eld_loss`` and ``sndr`` come with the model.
+   * - 9
+     - Nothing checked that the DWA settles within the half period, and a pointer sampled on the rising
+       edge races the comparators.
+     - minor
+     - The pointer advances on the falling edge. The SDC gives the inputs 2 ns after the rising edge and
+       requires the outputs 1.5 ns before the falling edge.
+     - The pointer edge is in ``rtl/dwa.sv`` and run by ``dwa_cosim_check``. Rows ``dwa_slow_setup`` and
+       ``dwa_fast_hold`` come with the DWA flow, which is not built yet.
+   * - R1
+     - The start-up row measured settling to the final value, so a bias that never starts (final current
+       near 0) passed. The 1 us ramp also hid a weak starter, and every loop bench starts from a settled
+       state.
+     - serious
+     - ``startup`` runs without initial conditions on a 1 us and a 10 ms avdd ramp and reports the worse
+       time. It prints ``final_error_pct`` against vref over the measured R_ref, and reports the whole run
+       as the settling time when that error exceeds 3 %.
+     - ``startup`` at every corner, and project row ``startup_final``.
+   * - R2
+     - The pointer advances on the same falling edge at which the retimes capture. With a fast DWA output
+       the retimes could take the next cycle's units, an unshaped error at the input, and no hold row
+       checks the outputs.
+     - serious
+     - The DWA is clocked from the same buffered clock as the retimes. The d_cosim output delay is a
+       parameter, and one loop transient runs with a short one. The SDC minimum output delay comes with
+       the DWA flow.
+     - Project row ``dc_code_short_dwa`` at ff_cold. The hold rows of the flow are not built yet.
+   * - R3
+     - pm1, ugf1 and dac_sigma bind the extracted core, but a configuration of kind models judges them on
+       schematics, so a layout that loses phase margin would still pass.
+     - serious
+     - A configuration of kind analog for integrator1 with dac_main, running opamp1_loop and dac_match on
+       the extracted netlist at every corner with the same limits.
+     - Comes with the drawn core, which is not built yet. It stands in ``signoff/pending``.
+   * - R4
+     - A signed error_pct passes a mean code that reads low by 1.9 %, because the rows hold only a maximum.
+     - serious
+     - ``error_pct`` and ``dc_diff_pct`` are magnitudes. ``unit_error_pct`` stays signed, so that its
+       sigma is right.
+     - Unit tests of ``benches/dc_code_post.py`` with a known error of each sign. ``dc_diff_pct`` comes
+       with the model.
