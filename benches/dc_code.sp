@@ -1,5 +1,5 @@
 dc_code: whole modulator, mean output code at a DC input
-.param vin_dc=0.4 cm_in=0.70 vref_dc=0.400 trim_code=3
+.param vin_dc=0.4 cm_in=0.70 vref_dc=0.400 trim_code=3 dwa_delay=3n
 .include ../spice/ctdsm.spice
 .include clock_32mhz.inc
 
@@ -23,7 +23,7 @@ vtrim2 trim2 0 {dvdd*floor(trim_code/4)}
 
 * MODULATOR
 xdut avdd 0 dvdd 0 inp inn vref clk rst_n trim0 trim1 trim2
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 ctdsm
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 ctdsm dwa_delay={dwa_delay}
 cout0 dout0 0 20f
 cout1 dout1 0 20f
 cout2 dout2 0 20f
@@ -94,16 +94,14 @@ let trim_code = $trim_best
 let ugf_error_pct = (ugf_trimmed/target - 1)*100
 print trim_code ugf_error_pct
 
-* loop transient from the settled start: 40 cycles to settle, then the 200-cycle window
-let period = 31.25e-9
-let t_start = 5e-9 + 40*period
-let t_stop = 5e-9 + 241*period
+* loop transient from the settled start: 20 cycles to settle, then the 200-cycle window
+* (first clock edge at 5 ns, 31.25 ns period; the window runs from 630 ns to 6.91125 us)
 save v(clk) v(inp_source) v(inn_source) v(avdd) i(vavdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 option reltol=1e-3
-tran 1n $&t_stop
+tran 1n 6.91125u
 let vin = v(inp_source) - v(inn_source)
 let supply_power = -v(avdd)*i(vavdd)
-meas tran power_avg avg supply_power from=$&t_start to=$&t_stop
+meas tran power_avg avg supply_power from=630n to=6.91125u
 let avdd_power_mw = power_avg*1e3
 print avdd_power_mw
 wrdata dc_code.dat v(clk) vin v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)

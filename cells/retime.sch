@@ -408,7 +408,7 @@ C {devices/lab_pin.sym} 940 270 0 1 {name=l81 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 900 300 0 0 {name=l82 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 940 330 0 1 {name=l83 sig_type=std_logic lab=xq}
 C {devices/lab_pin.sym} 940 300 0 1 {name=l84 sig_type=std_logic lab=dvss}
-T {weak pull-down, the falling output waits for the rising one} 860 360 0 0 0.2 0.2 {}
+T {pull-down stack, the falling output waits for the rising one} 860 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 300 0 0 {name=MN11
 W=0.84
 L=0.15
@@ -427,7 +427,7 @@ C {devices/lab_pin.sym} 1300 270 0 1 {name=l85 sig_type=std_logic lab=xq}
 C {devices/lab_pin.sym} 1260 300 0 0 {name=l86 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1300 330 0 1 {name=l87 sig_type=std_logic lab=dvss}
 C {devices/lab_pin.sym} 1300 300 0 1 {name=l88 sig_type=std_logic lab=dvss}
-T {weak pull-down} 1220 360 0 0 0.2 0.2 {}
+T {pull-down stack} 1220 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 300 0 0 {name=MP12
 W=1.68
 L=0.15
@@ -484,7 +484,7 @@ C {devices/lab_pin.sym} 220 570 0 1 {name=l97 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l98 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l99 sig_type=std_logic lab=xqb}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l100 sig_type=std_logic lab=dvss}
-T {weak pull-down} 140 660 0 0 0.2 0.2 {}
+T {pull-down stack} 140 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 600 0 0 {name=MN13
 W=0.84
 L=0.15
@@ -503,7 +503,7 @@ C {devices/lab_pin.sym} 580 570 0 1 {name=l101 sig_type=std_logic lab=xqb}
 C {devices/lab_pin.sym} 540 600 0 0 {name=l102 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 580 630 0 1 {name=l103 sig_type=std_logic lab=dvss}
 C {devices/lab_pin.sym} 580 600 0 1 {name=l104 sig_type=std_logic lab=dvss}
-T {weak pull-down} 500 660 0 0 0.2 0.2 {}
+T {pull-down stack} 500 660 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 900 0 0 {name=Cwire_q
 m=1
 value=5f

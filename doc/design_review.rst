@@ -98,7 +98,7 @@ covers the case, or the part that will carry it while that part is not built; su
      - The DWA is clocked from the same buffered clock as the retimes. The d_cosim output delay is a
        parameter, and one loop transient runs with a short one. The SDC minimum output delay comes with
        the DWA flow.
-     - Project row ``dc_code_short_dwa`` at ff_cold. The hold rows of the flow are not built yet.
+     - Project row ``dwa_short_delay`` (``dc_code`` at ff_cold with a 0.3 ns DWA delay) and ``retime_capture`` at every corner. The hold rows of the flow are not built yet.
    * - R3
      - pm1, ugf1 and dac_sigma bind the extracted core, but a configuration of kind models judges them on
        schematics, so a layout that loses phase margin would still pass.

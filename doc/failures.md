@@ -1,0 +1,40 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix now in the design.
+
+## Bias and V-to-I
+- **V-to-I out of headroom at ss_cold.** An NMOS follower under the PMOS master diode needed Vsg + 0.4 V + Vds, more than 1.62 V, and vr sat at 0.27 V. The error amplifier now drives vbp directly and the master copy feeds R_ref.
+- **Start-up relaxation oscillation on the 1 us ramp.** The kick pulled vbp hard, vr overshot to 0.93 V and the amplifier, whose tail hangs on vbp, switched itself off, while about 25 pF of unit gates on vbn held the detector released. A weak kick device (0.42/2) and a trickle tail (0.42/20) fixed it.
+- **V-to-I systematic offset of 0.77 % of I_ref at ff_hot.** The first stage's outputs sat apart. Mirror load 2/4 and second stage 26/4 bring it to 0.025 %.
+- **PMOS unit at the edge of saturation at ff_hot** (Vdsat 0.31 V at Vsd 0.29 V). The vbpc replica drop was raised to 3.5 R1 (0.4 V).
+- **Start-up transient disagreed with .op by 1.5 % at ff_hot.** Trapezoidal integration rang on the unit current. The startup bench uses Gear integration.
+
+## Op-amps
+- **opamp1 output CM 48 mV low.** The load-to-diode ratio did not match the CMFB tail split. Ratio 2.5 fixed it.
+- **Op-amp DC gain of 39 dB.** The L = 0.5 input pair and the 9.28 k summer load limited it. Pair 150/1.5, second stage 80/0.3 at nine times the diode, and load degeneration give 58 dB at tt.
+- **CMFB pair in triode at ff_hot.** More load degeneration raised the CMFB node. Degeneration was held at 3.75 k, which leaves opamp1's thermal noise above its 10 nV/rtHz budget.
+- **Loop benches moved VG1 by 70 mV across the resistor corners.** A fixed 20 uA DAC stand-in did not track I_u. The benches use cascoded NMOS unit copies instead.
+
+## Whole modulator
+- **Trim replica read a unity-gain frequency four times low.** Its seven DAC units had both steering switches on, which shorted the two virtual grounds through the switches. The replica now carries three units on each side, with one switch on in each.
+- **Trim code lost across the reset.** ngspice keeps vectors in the current plot, which the reset replaces. The code is carried across as a control variable.
+- **Loop transient far over its CPU budget.** The first deck took 4.5 CPU-min for 0.3 us: the step limit followed a 0.1 ns print step, XSPICE cut trtol to 1, and the sparse solver factored 4,800 equations. The deck now uses a 1 ns step limit, KLU, trtol 7 and reltol 1e-3 for the transient.
+
+## Quantizer and clock
+- **Ladder CM 23 mV low.** The W=72 PMOS top source (nf=1) fell in another model bin than the W=8 unit. Every scaled source and sink now uses fingers of the unit width.
+- **Timestep too small at the comparator's reset edge** with an ideal 0.1 ns ckb pulse. The comparators are driven through the clock buffer's inverters.
+- **Threshold errors up to 1.3 LSB, outer comparators never tripped.** With bare StrongARM latches on the summing node, the channel charge of seven input pairs at tail turn-on kicked the 2.2 kOhm node by about 30 % of its signal. An always-on preamplifier now sits in front of each latch.
+- **Outer thresholds 0.38 LSB off.** Pairing sump against sumn and refp against refn drove each weak-inversion pair with up to 216 mV, which saturated it. Each pair now takes one signal and one reference (sump with refp, sumn with refn), so it sits near balance at its own trip point.
+- **Latch decisions of 9.7 ns at ss_cold** with L = 0.5. The latch went back to L = 0.15 with wider devices.
+- **Preamp pair with 85 mV of drain-source voltage at ff_hot** under a PMOS cascode at 0.35 V input CM. The cascode was removed.
+- **1 mV decisions inverted at ff_hot.** The StrongARM tail kick on the 65 fF preamp outputs exceeded the signal. A 60 fF MIM on each output, with the loads cut to 24 kOhm and the tail raised to 3 I_u, keeps the time constant and swamps the kick.
+- **Summing-node pole of 1.03 ns at ss_hot** with W=30 inputs. Inputs of W=26 L=0.8 give 0.91 ns.
+
+## DACs, retimes and DWA
+- **vlnggen wrote a hidden library.** It names the library from a .v argument only. The make rule links build/dwa/dwa.v to rtl/dwa.sv.
+- **Verilator -Wall stopped on an unused mask bit.** The selection mask is 7 bits wide.
+- **A failed vlnggen build passed.** `ngspice -b` exits 0 either way, so the make rule checks that the library exists.
+- **Retime bench did not finish in 5 minutes.** A 5 ps print step also capped the time step. The step limit is 0.1 ns.
+- **False DAC current failures.** Trapezoidal ringing through the bench's ideal output sources, and a check against the nominal 5.714 uA where the resistor corner gives 5.22 uA at ss_cold. The bench uses Gear integration and judges against the unit current measured in the same run.
+- **Direct DAC unit 2.5 % high.** Without a cascode its drain sits at 0.52 V, not 0.2 V. The sink is W=19.5.
+- **DAC current settles in 0.67 ns at ss_cold** against 0.5 ns. The switch turning off kicks the tail node down by about 25 mV. Stronger retime pull-downs and narrower switches made it worse and were reverted. The row stays open.
