@@ -33,7 +33,7 @@ T {unit sink, W*L = 200 um2 for 0.3 % sigma} 140 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -600 0 0 {name=M2
 W=20
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -48,9 +48,9 @@ C {devices/lab_pin.sym} 580 -630 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 540 -600 0 0 {name=l6 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 580 -570 0 1 {name=l7 sig_type=std_logic lab=sink}
 C {devices/lab_pin.sym} 580 -600 0 1 {name=l8 sig_type=std_logic lab=avss}
-T {cascode, holds the sink drain near 0.2 V} 500 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 -600 0 0 {name=M3
-W=1
+T {cascode, holds the sink drain near 0.2 V. Two fingers share one drain strip, which halves the tail capacitance} 500 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 -600 0 0 {name=M3
+W=2
 L=0.15
 nf=1
 mult=1
@@ -60,16 +60,16 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 940 -630 0 1 {name=l9 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 900 -600 0 0 {name=l10 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 940 -570 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 940 -600 0 1 {name=l12 sig_type=std_logic lab=avss}
-T {steering switch, d high sinks from outp} 860 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 -600 0 0 {name=M4
-W=1
+T {steering switch, d high sinks from outp. LVT so both switches still conduct at the crossing at ss_cold} 860 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 -600 0 0 {name=M4
+W=2
 L=0.15
 nf=1
 mult=1
@@ -79,11 +79,11 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1300 -630 0 1 {name=l13 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1260 -600 0 0 {name=l14 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 1300 -570 0 1 {name=l15 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1300 -600 0 1 {name=l16 sig_type=std_logic lab=avss}
-T {steering switch, small to keep gate charge off VG1} 1220 -540 0 0 0.2 0.2 {}
+T {steering switch, W=2 so the tail recovers from the gate kick in time} 1220 -540 0 0 0.2 0.2 {}

@@ -238,8 +238,8 @@ C {devices/lab_pin.sym} 1980 -300 0 0 {name=l46 sig_type=std_logic lab=ckn}
 C {devices/lab_pin.sym} 2020 -270 0 1 {name=l47 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 2020 -300 0 1 {name=l48 sig_type=std_logic lab=dvdd}
 T {slave set gate} 1940 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN6
-W=0.84
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MN6
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -249,16 +249,16 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l49 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l50 sig_type=std_logic lab=mbb}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l51 sig_type=std_logic lab=xs}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l52 sig_type=std_logic lab=dvss}
-T {slave set gate, same stack as reset for equal delay} 140 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=MN7
-W=0.84
+T {slave set gate, same stack as reset for equal delay. LVT to cut clock-to-switch at ss_cold} 140 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 0 0 0 {name=MN7
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -268,7 +268,7 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 580 -30 0 1 {name=l53 sig_type=std_logic lab=xs}
@@ -314,8 +314,8 @@ C {devices/lab_pin.sym} 1260 0 0 0 {name=l62 sig_type=std_logic lab=ckn}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l63 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 1300 0 0 1 {name=l64 sig_type=std_logic lab=dvdd}
 T {slave reset gate} 1220 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 0 0 0 {name=MN8
-W=0.84
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 0 0 0 {name=MN8
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -325,7 +325,7 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1660 -30 0 1 {name=l65 sig_type=std_logic lab=rn}
@@ -333,8 +333,8 @@ C {devices/lab_pin.sym} 1620 0 0 0 {name=l66 sig_type=std_logic lab=mb}
 C {devices/lab_pin.sym} 1660 30 0 1 {name=l67 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 1660 0 0 1 {name=l68 sig_type=std_logic lab=dvss}
 T {slave reset gate} 1580 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MN9
-W=0.84
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=MN9
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -344,7 +344,7 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l69 sig_type=std_logic lab=xr}
@@ -353,7 +353,7 @@ C {devices/lab_pin.sym} 2020 30 0 1 {name=l71 sig_type=std_logic lab=dvss}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l72 sig_type=std_logic lab=dvss}
 T {slave reset gate, clock at the bottom} 1940 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MP10
-W=1.68
+W=4.2
 L=0.15
 nf=1
 mult=1
@@ -370,9 +370,9 @@ C {devices/lab_pin.sym} 220 270 0 1 {name=l73 sig_type=std_logic lab=dvdd}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l74 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l75 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 220 300 0 1 {name=l76 sig_type=std_logic lab=dvdd}
-T {strong pull-up, the rising output leads} 140 360 0 0 0.2 0.2 {}
+T {strong pull-up, the rising output leads. Sized with the pull-down to keep the crossing near 0.8 dvdd} 140 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 300 0 0 {name=MP11
-W=1.68
+W=4.2
 L=0.15
 nf=1
 mult=1
@@ -390,8 +390,8 @@ C {devices/lab_pin.sym} 540 300 0 0 {name=l78 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 580 330 0 1 {name=l79 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 580 300 0 1 {name=l80 sig_type=std_logic lab=dvdd}
 T {strong pull-up} 500 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 300 0 0 {name=MN10
-W=0.84
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 300 0 0 {name=MN10
+W=2.52
 L=0.15
 nf=1
 mult=1
@@ -401,16 +401,16 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 940 270 0 1 {name=l81 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 900 300 0 0 {name=l82 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 940 330 0 1 {name=l83 sig_type=std_logic lab=xq}
 C {devices/lab_pin.sym} 940 300 0 1 {name=l84 sig_type=std_logic lab=dvss}
-T {pull-down stack, the falling output waits for the rising one} 860 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 300 0 0 {name=MN11
-W=0.84
+T {pull-down stack, the falling output waits for the rising one. LVT and wide so the falling edge ends soon after the crossing} 860 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 300 0 0 {name=MN11
+W=2.52
 L=0.15
 nf=1
 mult=1
@@ -420,7 +420,7 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1300 270 0 1 {name=l85 sig_type=std_logic lab=xq}
@@ -429,7 +429,7 @@ C {devices/lab_pin.sym} 1300 330 0 1 {name=l87 sig_type=std_logic lab=dvss}
 C {devices/lab_pin.sym} 1300 300 0 1 {name=l88 sig_type=std_logic lab=dvss}
 T {pull-down stack} 1220 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 300 0 0 {name=MP12
-W=1.68
+W=4.2
 L=0.15
 nf=1
 mult=1
@@ -448,7 +448,7 @@ C {devices/lab_pin.sym} 1660 330 0 1 {name=l91 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1660 300 0 1 {name=l92 sig_type=std_logic lab=dvdd}
 T {strong pull-up} 1580 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MP13
-W=1.68
+W=4.2
 L=0.15
 nf=1
 mult=1
@@ -466,8 +466,8 @@ C {devices/lab_pin.sym} 1980 300 0 0 {name=l94 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l95 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l96 sig_type=std_logic lab=dvdd}
 T {strong pull-up} 1940 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MN12
-W=0.84
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=MN12
+W=2.52
 L=0.15
 nf=1
 mult=1
@@ -477,7 +477,7 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 570 0 1 {name=l97 sig_type=std_logic lab=qb}
@@ -485,8 +485,8 @@ C {devices/lab_pin.sym} 180 600 0 0 {name=l98 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l99 sig_type=std_logic lab=xqb}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l100 sig_type=std_logic lab=dvss}
 T {pull-down stack} 140 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 600 0 0 {name=MN13
-W=0.84
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 600 0 0 {name=MN13
+W=2.52
 L=0.15
 nf=1
 mult=1
@@ -496,7 +496,7 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 580 570 0 1 {name=l101 sig_type=std_logic lab=xqb}
@@ -520,4 +520,5 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 560 870 0 0 {name=l107 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 560 930 0 0 {name=l108 sig_type=std_logic lab=dvss}
 T {wire-load estimate, route to the DAC cell} 500 950 0 0 0.2 0.2 {}
-T {The output NAND pair rises fast and falls slowly, so q and qb cross high and both switches conduct at the crossing} -400 -1000 0 0 0.3 0.3 {}
+T {The falling output of the NAND pair waits for the rising one, so q and qb cross high and both switches conduct at the crossing.
+The DAC current settles only when the falling edge has ended, because the switch overlap carries that edge into the output.} -400 -1000 0 0 0.3 0.3 {}

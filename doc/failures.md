@@ -36,5 +36,6 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **A failed vlnggen build passed.** `ngspice -b` exits 0 either way, so the make rule checks that the library exists.
 - **Retime bench did not finish in 5 minutes.** A 5 ps print step also capped the time step. The step limit is 0.1 ns.
 - **False DAC current failures.** Trapezoidal ringing through the bench's ideal output sources, and a check against the nominal 5.714 uA where the resistor corner gives 5.22 uA at ss_cold. The bench uses Gear integration and judges against the unit current measured in the same run.
-- **Direct DAC unit 2.5 % high.** Without a cascode its drain sits at 0.52 V, not 0.2 V. The sink is W=19.5.
-- **DAC current settles in 0.67 ns at ss_cold** against 0.5 ns. The switch turning off kicks the tail node down by about 25 mV. Stronger retime pull-downs and narrower switches made it worse and were reverted. The row stays open.
+- **Direct DAC unit 2.5 % high.** Without a cascode its drain sat at 0.52 V, not 0.2 V, so the sink was trimmed to W=19.5. It was later replaced by the cascoded unit below.
+- **Direct DAC compliance of 0.31 V at four corners** against 0.30 V, with an uncascoded sink. A wider and longer sink and a self-cascode did not help. The direct unit now uses the main unit's cascode on vbnc, which gives 0.18 to 0.27 V and makes the two units equal.
+- **DAC current settled in 0.72 ns at ss_hot** against 0.5 ns. The switch turning off kicked the tail node down by about 25 mV, and the gate's falling edge coupled through the switch overlap capacitance. A MIM capacitor on the tail node made it worse. A cascode with two fingers (half the drain area), lvt switches of W=2, and lvt pull-downs with wider pull-ups in the retime's slave and output stages give 0.24 to 0.45 ns. The retime's clock inputs were left unchanged so that the clock buffer's load holds.
