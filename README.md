@@ -25,7 +25,7 @@ Figures are from the schematic (no layout exists yet). Each names the run that m
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | dc_code: mean code error at -6 dBFS, every corner | at most 1 % | 0.07 to 0.14 % | CI run, 2026-12-20 |
-| transfer: mean code error at -0.6, 0 and 0.6 V, tt | at most 1 % | 0.07 to 0.21 % | CI run, 2026-12-20 |
+| transfer: mean code error at -0.6, 0 and 0.6 V, tt | at most 1 % | 0 to 0.21 % | CI run, 2026-12-20 |
 | power: avdd power at -6 dBFS, tt | at most 11 mW | 2.11 mW (1.5 to 2.9 mW over the corners) | CI run, 2026-12-20 |
 | pm1: opamp1 phase margin in its integrator | at least 55 deg | 71.0 to 85.2 deg | CI run, 2026-12-20 |
 | ugf1: opamp1 unity-gain frequency in its integrator | at least 48 MHz | 63.3 to 150 MHz | CI run, 2026-12-20 |
@@ -34,17 +34,17 @@ Figures are from the schematic (no layout exists yet). Each names the run that m
 | cm_pm2: opamp2 common-mode loop phase margin | at least 45 deg | 54.4 to 58.8 deg | CI run, 2026-12-20 |
 | vtoi_pm: V-to-I loop phase margin | at least 45 deg | 65.1 to 74.0 deg | CI run, 2026-12-20 |
 | startup: reference current settled after avdd ramps of 1 us and 10 ms | at most 5 us | 0.52 to 2.86 us | CI run, 2026-12-20 |
-| dac_sigma: main DAC unit mismatch sigma, 30 seeds at tt | at most 0.5 % | 0.24 % | CI run, 2026-12-20 |
+| dac_sigma: main DAC unit mismatch sigma, 30 seeds at tt | at most 0.5 % | 0.23 % | CI run, 2026-12-20 |
 | trim_residue: replica integrator UGF against fs/2pi after trim | within 6 % | -4.0 to 4.2 % (codes 0 to 7) | CI run, 2026-12-20 |
-| headroom: smallest saturation margin at ss_cold, input CM 0.65 and 0.75 V | at least 50 mV | 85.7 mV | CI run, 2026-12-20 |
+| headroom: smallest saturation margin at ss_cold, input CM 0.65 and 0.75 V | at least 50 mV | 85.2 mV | CI run, 2026-12-20 |
 | thresholds: comparator threshold error at ss_cold and ss_hot | at most 0.1 LSB | 0.046 LSB | CI run, 2026-12-20 |
 | dwa_short_delay: dc_code at ff_cold with a 0.3 ns DWA delay | at most 1 % | 0.14 % | CI run, 2026-12-20 |
-| dac_settle: DAC current within 1 % after the falling edge | at most 0.5 ns | 0.31 to 0.72 ns, unmet at ss_cold and ss_hot | CI run, 2026-12-20 |
-| direct_dac_compliance: direct DAC unit compliance | at most 0.30 V | 0.299 to 0.315 V, unmet at four corners | CI run, 2026-12-20 |
-| loop delay, clock rise to retimed output (printed by dc_code, no row) | budget 0.57 T (17.8 ns) | 16.1 to 16.5 ns (0.52 T) | CI run, 2026-12-20 |
+| dac_settle: DAC current within 1 % after the falling edge | at most 0.5 ns | 0.24 to 0.45 ns | CI run, 2026-12-20 |
+| direct_dac_compliance: direct DAC unit compliance | at most 0.30 V | 0.18 to 0.26 V | CI run, 2026-12-20 |
+| loop delay, clock rise to retimed output (printed by dc_code, no row) | budget 0.57 T (17.8 ns) | 16.0 to 16.4 ns (0.52 T) | CI run, 2026-12-20 |
 | sndr, eld_loss, ntf_peak, agreement (model rows) | see the specification | not built yet | none |
 
-The mean-code error is resolved to 0.071 % of full scale, one step of the 200-cycle mean, so the readings above are one to three such steps. The trim picks code 0 at ss_hot and code 7 at ff_cold, the ends of its range, with the residue still inside 6 %. A whole-loop transient takes 14 to 16 CPU-min.
+The mean-code error is resolved to 0.071 % of full scale, one step of the 200-cycle mean, so the readings above are one to three such steps. The trim picks code 0 at ss_hot and code 7 at ff_cold, the ends of its range, with the residue still inside 6 %. A whole-loop transient took 13.1 CPU-min at ss_cold, and the whole CI run 22.5 minutes on 8 cores.
 
 Rows not met yet, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
