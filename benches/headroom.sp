@@ -51,7 +51,6 @@ rfb2n x2p x2inn 100k
 .control
 op
 
-
 let opamp1_mv = 1e6
 foreach dev xm1 xm2 xm11
   let m = 1000*(abs(@m.xint1.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint1.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
@@ -88,9 +87,11 @@ foreach cell xmain0 xmain1 xmain2 xmain3 xmain4 xmain5 xmain6
 end
 let direct_dac_mv = 1e6
 foreach cell xdir0 xdir1 xdir2 xdir3 xdir4 xdir5 xdir6
-  let m = 1000*(abs(@m.{$cell}.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$cell}.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
-  if m < direct_dac_mv
-    let direct_dac_mv = m
+  foreach dev xm1 xm2
+    let m = 1000*(abs(@m.{$cell}.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$cell}.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]))
+    if m < direct_dac_mv
+      let direct_dac_mv = m
+    end
   end
 end
 let comparator_mv = 1e6
