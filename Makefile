@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all cells test pytest signoff transfer clock clean
+.PHONY: all cells layout test pytest signoff transfer clock clean
 
 all: cells dwa
 
@@ -14,6 +14,16 @@ build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells -N $*.spice $<
 	@test -s $@
+
+# DRAWN CORE
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/integrator1_dac.gds
+
+build/layout/integrator1_dac.gds: layout/integrator1_dac.tcl layout/dac_array.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/integrator1_dac.tcl > magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -n 30 build/layout/magic.log; exit 1; }
 
 # MAIN JOB: DC transfer of the whole modulator at tt
 transfer: all

@@ -1,7 +1,6 @@
 DWA in d_cosim with the main DAC retimes, short clock-to-output
 
 .include spice/dwa.spice
-.include spice/dac_main.spice
 
 * SUPPLIES AND BIAS
 vdvdd dvdd 0 {vdd}
@@ -28,7 +27,11 @@ vt6 t6 0 pwl(0.000n 0 127.000n 0 127.100n {vdd} 158.250n {vdd} 158.350n 0 470.75
 xdwa t0 t1 t2 t3 t4 t5 t6 ck rst_n u0 u1 u2 u3 u4 u5 u6 dvdd 0 dwa clk_to_out=0.3n
 voutp outp 0 0.55
 voutn outn 0 0.55
-xmain outp outn u0 u1 u2 u3 u4 u5 u6 ck vbn vbnc dvdd 0 0 dac_main
+* The core's CM source is off and its input resistors carry no current, so i(voutp) is the DAC alone.
+vcore_in core_in 0 0.55
+vcore_out core_out 0 0.55
+xcore core_in core_in aop aon core_out core_out outp outn dvdd dvdd 0 u0 u1 u2 u3 u4 u5 u6 ck
++ vcmo ib1 avdd avdd vbn vbnc avdd 0 dvdd 0 integrator1_dac
 
 * RETIME TIMING
 * This retime sees a new bit at every edge, and its cell's outputs are held at VG1.
@@ -76,7 +79,7 @@ xhf7 hf7 ck qhf7 qbhf7 dvdd 0 retime
 * Gear integration keeps trapezoidal ringing out of the currents read through the output sources.
 .option method=gear
 .tran 0.1n 627.00n 0 0.1n
-.save v(ck) v(rst_n) v(dvdd) i(voutp) i(vtp) v(qt) v(qbt) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(xmain.d0) v(xmain.d1) v(xmain.d2) v(xmain.d3) v(xmain.d4) v(xmain.d5) v(xmain.d6) v(qhr0) v(qhr1) v(qhr2) v(qhr3) v(qhr4) v(qhr5) v(qhr6) v(qhr7) v(qhf0) v(qhf1) v(qhf2) v(qhf3) v(qhf4) v(qhf5) v(qhf6) v(qhf7)
+.save v(ck) v(rst_n) v(dvdd) i(voutp) i(vtp) v(qt) v(qbt) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(xcore.d0) v(xcore.d1) v(xcore.d2) v(xcore.d3) v(xcore.d4) v(xcore.d5) v(xcore.d6) v(qhr0) v(qhr1) v(qhr2) v(qhr3) v(qhr4) v(qhr5) v(qhr6) v(qhr7) v(qhf0) v(qhf1) v(qhf2) v(qhf3) v(qhf4) v(qhf5) v(qhf6) v(qhf7)
 
 .control
 run
@@ -85,7 +88,7 @@ run
 let half = v(dvdd) / 2
 let ucode = 1*(v(u0) gt half) + 2*(v(u1) gt half) + 4*(v(u2) gt half) + 8*(v(u3) gt half) + 16*(v(u4) gt half) + 32*(v(u5) gt half) + 64*(v(u6) gt half)
 let tcount = (v(t0) gt half) + (v(t1) gt half) + (v(t2) gt half) + (v(t3) gt half) + (v(t4) gt half) + (v(t5) gt half) + (v(t6) gt half)
-let rcode = 1*(v(xmain.d0) gt half) + 2*(v(xmain.d1) gt half) + 4*(v(xmain.d2) gt half) + 8*(v(xmain.d3) gt half) + 16*(v(xmain.d4) gt half) + 32*(v(xmain.d5) gt half) + 64*(v(xmain.d6) gt half)
+let rcode = 1*(v(xcore.d0) gt half) + 2*(v(xcore.d1) gt half) + 4*(v(xcore.d2) gt half) + 8*(v(xcore.d3) gt half) + 16*(v(xcore.d4) gt half) + 32*(v(xcore.d5) gt half) + 64*(v(xcore.d6) gt half)
 let rst = v(rst_n) gt half
 let threshold = half[0]
 set threshold = $&threshold

@@ -1,6 +1,6 @@
 headroom: saturation margins of every input pair, tail and DAC device around the loop
 .param cm_in=0.70 vref_dc=0.400
-.include ../spice/integrator1.spice
+.include ../spice/integrator1_dac.spice
 .include ../spice/integrator2.spice
 .include ../spice/quantizer.spice
 
@@ -21,7 +21,9 @@ vckb ckb 0 {dvdd}
 
 * BLOCKS
 xbias avdd 0 vref vbn vbnc vbp vbpc vcmo ib1 ib2 bias
-xint1 inp inn vg1p vg1n x1p x1n dvdd dvdd 0 vcmo ib1 vbp vbpc avdd 0 integrator1
+* integrator1 from its leaf cells, because an extracted core renumbers the devices read below
+xamp1 vg1p vg1n x1p x1n vcmo ib1 avdd 0 opamp1
+xnet1 inp inn vg1p vg1n x1p x1n dvdd dvdd 0 vbp vbpc avdd 0 integrator1_network
 xint2 x2inp x2inn x2p x2n dvdd dvdd 0 vcmo ib2 avdd 0 integrator2
 xsum inp inn x1p x1n x2p x2n sump sumn vbn vbnc 0 summer
 xquant sump sumn ckb inp inn vcmo vbp vbpc vbn vbnc avdd 0 d0 d1 d2 d3 d4 d5 d6 quantizer
@@ -53,7 +55,7 @@ op
 
 let opamp1_mv = 1e6
 foreach dev xm1 xm2 xm11
-  let m = 1000*(abs(@m.xint1.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint1.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  let m = 1000*(abs(@m.xamp1.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp1.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   if m < opamp1_mv
     let opamp1_mv = m
   end

@@ -1,5 +1,4 @@
 opamp1 loop gain in the integrator1 load
-.include spice/integrator1.spice
 .include spice/integrator2.spice
 
 * SUPPLIES AND BIAS
@@ -18,18 +17,27 @@ vin incm 0 0.7
 rinp incm inp 25
 rinn incm inn 25
 
-* OP-AMP WITH INJECTION AT ITS OUTPUTS
+* CORE WITH INJECTION BETWEEN THE OP-AMP OUTPUTS AND THE INTEGRATOR OUTPUT NET
 * The CMFB loop closes inside the op-amp, so its loop gain is taken at the error amplifier by driving vcmo through vcm.
 vcm vcmoa vcmo dc 0 ac 0
-xamp vgp vgn ap an vcmoa ib1 avdd avss opamp1
+xcore inp inn ap an bp bn vgp vgn t0 t1 t2 u0 u1 u2 u3 u4 u5 u6 ck
++ vcmoa ib1 vbp vbpc vbn vbnc avdd avss avss avss integrator1_dac
 vxp bp ap dc 0 ac 0.5
 vxn bn an dc 0 ac 0.5 180
 ixp 0 bp dc 0 ac 0
 ixn 0 bn dc 0 ac 0
-xnet inp inn vgp vgn bp bn t0 t1 t2 vbp vbpc avdd avss integrator1_network
 
-* MAIN DAC, MEAN OF 3.5 I_U A SIDE
-* Copies of the NMOS unit, so that the load tracks I_u at every corner.
+* MAIN DAC LOAD
+* A retime latch has no defined DC state, so the core's retimes are left unpowered and every unit
+* switch is off. Copies of the NMOS unit load each virtual ground with the running loop's mean of 3.5 I_u.
+vck ck 0 0
+vu0 u0 0 0
+vu1 u1 0 0
+vu2 u2 0 0
+vu3 u3 0 0
+vu4 u4 0 0
+vu5 u5 0 0
+vu6 u6 0 0
 xdacp1 ndacp vbn avss avss sky130_fd_pr__nfet_01v8 L=10 W=70 nf=7 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xdacp2 vgp vbnc ndacp avss sky130_fd_pr__nfet_01v8 L=0.5 W=70 nf=7 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
@@ -59,9 +67,10 @@ xdirn2 sumn vbnc ndirn avss sky130_fd_pr__nfet_01v8 L=0.5 W=70 nf=7 ad='int((nf+
 .control
 set units=degrees
 op
-print v(vgp) v(vgn) v(ap) v(an) v(x2p) v(x2n) v(sump) v(vcmo) v(vbn) v(vbnc) v(vbp) v(vbpc) v(xbias.vr)
-print v(xamp.tail) v(xamp.x1p) v(xamp.cmc) v(xamp.cms) v(ib1)
-print i(vavdd)
+let out_cm_v = (v(ap) + v(an))/2
+let out_diff_mv = 1000*(v(ap) - v(an))
+let vg_cm_v = (v(vgp) + v(vgn))/2
+print out_cm_v out_diff_mv vg_cm_v
 
 ac dec 40 1e4 3e9
 let tv = -(v(ap) - v(an)) / (v(bp) - v(bn))
@@ -87,7 +96,7 @@ alter @ixp[acmag] = 0
 alter @ixn[acmag] = 0
 alter @vcm[acmag] = 1
 ac dec 40 1e4 3e9
-let tc = v(xamp.cms) / (v(vcmoa) - v(xamp.cms))
+let tc = v(xcore.xamp.cms) / (v(vcmoa) - v(xcore.xamp.cms))
 let tcdb = db(tc)
 let tcph = cph(tc)
 meas ac cm_ugf when tcdb=0 fall=last

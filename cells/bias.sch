@@ -15,20 +15,18 @@ C {devices/iopin.sym} -400 240 0 0 {name=p6 lab=vbpc}
 C {devices/iopin.sym} -400 280 0 0 {name=p7 lab=vcmo}
 C {devices/iopin.sym} -400 320 0 0 {name=p8 lab=ib1}
 C {devices/iopin.sym} -400 360 0 0 {name=p9 lab=ib2}
-C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R1
-W=1
-L=60.4
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 300 0 0 {name=R1
+L=85.63
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l0 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l1 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l2 sig_type=std_logic lab=avss}
 T {R_ref is two R1 units in parallel, 10 kOhm} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=R2
-W=1
-L=60.4
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 300 0 0 {name=R2
+L=85.63
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l3 sig_type=std_logic lab=vr}

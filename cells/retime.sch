@@ -504,21 +504,5 @@ C {devices/lab_pin.sym} 540 600 0 0 {name=l102 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 580 630 0 1 {name=l103 sig_type=std_logic lab=dvss}
 C {devices/lab_pin.sym} 580 600 0 1 {name=l104 sig_type=std_logic lab=dvss}
 T {pull-down stack} 500 660 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 900 0 0 {name=Cwire_q
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 870 0 0 {name=l105 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 200 930 0 0 {name=l106 sig_type=std_logic lab=dvss}
-T {wire-load estimate, route to the DAC cell} 140 950 0 0 0.2 0.2 {}
-C {devices/capa.sym} 560 900 0 0 {name=Cwire_qb
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 560 870 0 0 {name=l107 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 560 930 0 0 {name=l108 sig_type=std_logic lab=dvss}
-T {wire-load estimate, route to the DAC cell} 500 950 0 0 0.2 0.2 {}
 T {The falling output of the NAND pair waits for the rising one, so q and qb cross high and both switches conduct at the crossing.
 The DAC current settles only when the falling edge has ended, because the switch overlap carries that edge into the output.} -400 -1000 0 0 0.3 0.3 {}

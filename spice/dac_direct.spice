@@ -19,4 +19,21 @@ xunit4 outp outn q4 qb4 vbn vbnc avss dac_cell_direct
 xunit5 outp outn q5 qb5 vbn vbnc avss dac_cell_direct
 xunit6 outp outn q6 qb6 vbn vbnc avss dac_cell_direct
 
+* WIRE LOADS
+* Estimated route from each retime to its unit. The drawn main DAC carries its extracted wiring instead.
+cwire_q0 q0 dvss 5f
+cwire_qb0 qb0 dvss 5f
+cwire_q1 q1 dvss 5f
+cwire_qb1 qb1 dvss 5f
+cwire_q2 q2 dvss 5f
+cwire_qb2 qb2 dvss 5f
+cwire_q3 q3 dvss 5f
+cwire_qb3 qb3 dvss 5f
+cwire_q4 q4 dvss 5f
+cwire_qb4 qb4 dvss 5f
+cwire_q5 q5 dvss 5f
+cwire_qb5 qb5 dvss 5f
+cwire_q6 q6 dvss 5f
+cwire_qb6 qb6 dvss 5f
+
 .ends

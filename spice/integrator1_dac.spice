@@ -1,14 +1,41 @@
-.subckt integrator1 inp inn vgp vgn outp outn t0 t1 t2 vcmo ib vbp vbpc avdd avss
-xamp vgp vgn outp outn vcmo ib avdd avss opamp1
-xnet inp inn vgp vgn outp outn t0 t1 t2 vbp vbpc avdd avss integrator1_network
-.ends integrator1
+* integrator1_dac: first integrator with the main DAC, the drawn core
+.subckt integrator1_dac inp inn aop aon outp outn vgp vgn t0 t1 t2 u0 u1 u2 u3 u4 u5 u6 ck
++ vcmo ib vbp vbpc vbn vbnc avdd avss dvdd dvss
 
-* Everything around the op-amp, kept apart so that the loop benches can break the loop at the op-amp outputs.
+* OP-AMP
+* Its outputs join outp and outn only at the level above, where opamp1_loop breaks the loop.
+xamp vgp vgn aop aon vcmo ib avdd avss opamp1
+
+* PASSIVES AND CM SOURCE
+xnet inp inn vgp vgn outp outn t0 t1 t2 vbp vbpc avdd avss integrator1_network
+
+* RETIMES
+xretime0 u0 ck d0 db0 dvdd dvss retime
+xretime1 u1 ck d1 db1 dvdd dvss retime
+xretime2 u2 ck d2 db2 dvdd dvss retime
+xretime3 u3 ck d3 db3 dvdd dvss retime
+xretime4 u4 ck d4 db4 dvdd dvss retime
+xretime5 u5 ck d5 db5 dvdd dvss retime
+xretime6 u6 ck d6 db6 dvdd dvss retime
+
+* MAIN DAC UNITS
+xunit0 vgp vgn d0 db0 vbn vbnc avss dac_cell
+xunit1 vgp vgn d1 db1 vbn vbnc avss dac_cell
+xunit2 vgp vgn d2 db2 vbn vbnc avss dac_cell
+xunit3 vgp vgn d3 db3 vbn vbnc avss dac_cell
+xunit4 vgp vgn d4 db4 vbn vbnc avss dac_cell
+xunit5 vgp vgn d5 db5 vbn vbnc avss dac_cell
+xunit6 vgp vgn d6 db6 vbn vbnc avss dac_cell
+
+.ends integrator1_dac
+
+* Everything of the integrator but the op-amp and the DAC. headroom instantiates it with the leaf
+* cells, because it reads device operating points that an extracted core renumbers.
 .subckt integrator1_network inp inn vgp vgn outp outn t0 t1 t2 vbp vbpc avdd avss
 
 * INPUT RESISTORS
-xr1p inp vgp avss sky130_fd_pr__res_high_po W=1 L=60.4 mult=1 m=1
-xr1n inn vgn avss sky130_fd_pr__res_high_po W=1 L=60.4 mult=1 m=1
+xr1p inp vgp avss sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1
+xr1n inn vgn avss sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1
 
 * INTEGRATING CAPACITORS
 xc1pa vgp outn t0 t1 t2 avss capbank
