@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all cells layout test pytest signoff transfer clock clean
+.PHONY: all cells layout test pytest signoff transfer crossed dwa-short-delay clock clean
 
 all: cells dwa
 
@@ -28,6 +28,23 @@ build/layout/integrator1_dac.gds: layout/integrator1_dac.tcl layout/dac_array.tc
 # MAIN JOB: DC transfer of the whole modulator at tt
 transfer: all
 	signoff sim signoff/ctdsm.toml dc_code --corner tt --at vin_dc=-0.6,0,0.4,0.6
+
+# RECORDED RUNS
+# Too long for CI. Each leaves its log in doc/runs/, committed with the run that made it, failures too.
+CROSSED := ss_cold_hv,ff_hot_lv,ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh,sf_tt,fs_tt
+CROSSED_BENCHES := opamp1_loop opamp2_loop vtoi_loop startup dac_compliance dwa_cosim_check thresholds \
+	summer_check clkbuf_duty headroom loop_delay dc_code
+JOBS ?= 4
+
+crossed: all
+	@mkdir -p doc/runs
+	signoff sim signoff/crossed/corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 \
+		-j $(JOBS) --out build/crossed 2>&1 | tee doc/runs/crossed.log
+
+dwa-short-delay: all
+	@mkdir -p doc/runs
+	signoff sim signoff/ctdsm.toml dc_code --corner ff_cold --at vin_dc=0.4 --at dwa_delay=0.3e-9 \
+		--out build/dwa_short_delay 2>&1 | tee doc/runs/dwa_short_delay.log
 
 # TESTS
 test: pytest signoff
