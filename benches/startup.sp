@@ -31,7 +31,7 @@ xmb1 ib1 ib1 avdd avdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=2 ad='int((nf+1
 xmb2 ib2 ib2 avdd avdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
-.save time v(avdd) v(vref) i(vunit) v(xbias.vr) @r.xbias.xr1.rbody[i] @r.xbias.xr2.rbody[i]
+.save time v(avdd) v(vref) i(vunit) v(xbias.vr) @r.xbias.xr1.x0.rbody[i] @r.xbias.xr2.x0.rbody[i]
 
 .control
 let worst_settle = 0
@@ -51,7 +51,7 @@ foreach ramp 1u 10m
   let t90 = 0.9 * $ramp
   let ifinal = iu[n - 1]
   * Target vref / R_ref, with R_ref taken from its own voltage and current because it spreads.
-  let iresistor = abs(@r.xbias.xr1.rbody[i][n - 1] + @r.xbias.xr2.rbody[i][n - 1])
+  let iresistor = abs(@r.xbias.xr1.x0.rbody[i][n - 1] + @r.xbias.xr2.x0.rbody[i][n - 1])
   let vresistor = v(xbias.vr)[n - 1]
   * With no current in R_ref the nominal target only serves to make the error large.
   let iref = 0.4 / 10k
