@@ -16,21 +16,21 @@ C {devices/iopin.sym} -400 280 0 0 {name=p7 lab=vcmo}
 C {devices/iopin.sym} -400 320 0 0 {name=p8 lab=ib1}
 C {devices/iopin.sym} -400 360 0 0 {name=p9 lab=ib2}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 300 0 0 {name=R1
-L=85.63
+L=20.503
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l0 sig_type=std_logic lab=vr}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l1 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 0 330 0 0 {name=l1 sig_type=std_logic lab=rref1_1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l2 sig_type=std_logic lab=avss}
 T {R_ref is two R1 units in parallel, 10 kOhm} 40 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 300 300 0 0 {name=R2
-L=85.63
+L=20.503
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l3 sig_type=std_logic lab=vr}
-C {devices/lab_pin.sym} 300 330 0 0 {name=l4 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 300 330 0 0 {name=l4 sig_type=std_logic lab=rref2_1}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l5 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M2
 W=56
@@ -790,3 +790,53 @@ C {devices/lab_pin.sym} -20 2380 0 0 {name=l182 sig_type=std_logic lab=st}
 C {devices/lab_pin.sym} 20 2410 0 0 {name=l183 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 20 2380 0 0 {name=l184 sig_type=std_logic lab=avss}
 T {pulls vbpc down with it} 40 2420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2600 300 0 0 {name=R1B
+L=20.503
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2600 270 0 0 {name=lr1_2p sig_type=std_logic lab=rref1_1}
+C {devices/lab_pin.sym} 2600 330 0 0 {name=lr1_2m sig_type=std_logic lab=rref1_2}
+C {devices/lab_pin.sym} 2580 300 0 0 {name=lr1_2b sig_type=std_logic lab=avss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 300 0 0 {name=R1C
+L=20.503
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2800 270 0 0 {name=lr1_3p sig_type=std_logic lab=rref1_2}
+C {devices/lab_pin.sym} 2800 330 0 0 {name=lr1_3m sig_type=std_logic lab=rref1_3}
+C {devices/lab_pin.sym} 2780 300 0 0 {name=lr1_3b sig_type=std_logic lab=avss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 3000 300 0 0 {name=R1D
+L=20.503
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3000 270 0 0 {name=lr1_4p sig_type=std_logic lab=rref1_3}
+C {devices/lab_pin.sym} 3000 330 0 0 {name=lr1_4m sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 2980 300 0 0 {name=lr1_4b sig_type=std_logic lab=avss}
+T {R1 continued, 4 equal segments in series as drawn} 2560 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2600 700 0 0 {name=R2B
+L=20.503
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2600 670 0 0 {name=lr2_2p sig_type=std_logic lab=rref2_1}
+C {devices/lab_pin.sym} 2600 730 0 0 {name=lr2_2m sig_type=std_logic lab=rref2_2}
+C {devices/lab_pin.sym} 2580 700 0 0 {name=lr2_2b sig_type=std_logic lab=avss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 700 0 0 {name=R2C
+L=20.503
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2800 670 0 0 {name=lr2_3p sig_type=std_logic lab=rref2_2}
+C {devices/lab_pin.sym} 2800 730 0 0 {name=lr2_3m sig_type=std_logic lab=rref2_3}
+C {devices/lab_pin.sym} 2780 700 0 0 {name=lr2_3b sig_type=std_logic lab=avss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 3000 700 0 0 {name=R2D
+L=20.503
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3000 670 0 0 {name=lr2_4p sig_type=std_logic lab=rref2_3}
+C {devices/lab_pin.sym} 3000 730 0 0 {name=lr2_4m sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 2980 700 0 0 {name=lr2_4b sig_type=std_logic lab=avss}
+T {R2 continued, 4 equal segments in series as drawn} 2560 760 0 0 0.2 0.2 {}

@@ -34,8 +34,15 @@ xunit6 vgp vgn d6 db6 vbn vbnc avss dac_cell
 .subckt integrator1_network inp inn vgp vgn outp outn t0 t1 t2 vbp vbpc avdd avss
 
 * INPUT RESISTORS
-xr1p inp vgp avss sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1
-xr1n inn vgn avss sky130_fd_pr__res_high_po_1p41 L=85.63 mult=1 m=1
+* Four equal segments in series a side, as drawn, each with its own heads.
+xr1p1 inp r1p1 avss sky130_fd_pr__res_high_po_1p41 L=20.503 mult=1 m=1
+xr1p2 r1p1 r1p2 avss sky130_fd_pr__res_high_po_1p41 L=20.503 mult=1 m=1
+xr1p3 r1p2 r1p3 avss sky130_fd_pr__res_high_po_1p41 L=20.503 mult=1 m=1
+xr1p4 r1p3 vgp avss sky130_fd_pr__res_high_po_1p41 L=20.503 mult=1 m=1
+xr1n1 inn r1n1 avss sky130_fd_pr__res_high_po_1p41 L=20.503 mult=1 m=1
+xr1n2 r1n1 r1n2 avss sky130_fd_pr__res_high_po_1p41 L=20.503 mult=1 m=1
+xr1n3 r1n2 r1n3 avss sky130_fd_pr__res_high_po_1p41 L=20.503 mult=1 m=1
+xr1n4 r1n3 vgn avss sky130_fd_pr__res_high_po_1p41 L=20.503 mult=1 m=1
 
 * INTEGRATING CAPACITORS
 xc1pa vgp outn t0 t1 t2 avss capbank
