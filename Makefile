@@ -3,9 +3,9 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all cells layout test pytest signoff transfer crossed dwa-short-delay clock clean
+.PHONY: all cells layout layout-png test pytest signoff transfer crossed dwa-short-delay clock clean
 
-all: cells dwa
+all: cells dwa layout
 
 cells: $(NETLISTS)
 
@@ -28,6 +28,9 @@ build/layout/integrator1_dac.gds: layout/integrator1_dac.tcl layout/dac_array.tc
 # MAIN JOB: DC transfer of the whole modulator at tt
 transfer: all
 	signoff sim signoff/ctdsm.toml dc_code --corner tt --at vin_dc=-0.6,0,0.4,0.6
+
+layout-png: build/layout/integrator1_dac.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/integrator1_dac.png
 
 # RECORDED RUNS
 # Too long for CI. Each leaves its log in doc/runs/, committed with the run that made it, failures too.
