@@ -2,6 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all cells layout layout-png test pytest signoff transfer crossed dwa-short-delay clock clean
 

@@ -33,7 +33,7 @@ vu6 u6 0 pwl(0 0 252n 0 252.1n {dvdd} 283.25n {dvdd} 283.35n 0)
 
 .control
 save i(vgpin)
-tran 0.1n 300n
+tran 0.5n 300n 0 0.5n
 * window of each code: 10 ns after its falling edge to 1.5 ns before the next
 * A failed measure would leave i_unit at 1 A, which no row can pass.
 meas tran i_none avg i(vgpin) from=56.25n to=77.5n

@@ -47,7 +47,8 @@ option numdgt=9
 * (first clock edge at 5 ns, 31.25 ns period; the window runs from 630 ns to 6.91125 us)
 save v(clk) v(inp_source) v(inn_source) v(avdd) i(vavdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 option reltol=1e-3
-tran 1n 6.91125u
+* A 5 ns step limit leaves the step between the clock edges to the truncation error control.
+tran 1n 6.91125u 0 5n
 let vin = v(inp_source) - v(inn_source)
 let supply_power = -v(avdd)*i(vavdd)
 meas tran power_avg avg supply_power from=630n to=6.91125u

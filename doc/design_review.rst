@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by readers who had only the requirements and the plan.
 They worked concrete cases by hand and with small behavioural loop models. A second reading of the plan
-added four cases (R1 to R4 below). Every fix is now part of the plan. The last column names the run that
+added four cases (R1 to R4 below). The first transistor-level cut was then read as netlists and run again,
+and the changed plan (loop delay, drawn core, offset and CI time) was read once more, which added R5 to R17. Every fix is now part of the plan. The last column names the run that
 covers the case, or the part that will carry it while that part is not built; such parts stand in
 ``signoff/pending``.
 
@@ -98,14 +99,17 @@ covers the case, or the part that will carry it while that part is not built; su
      - The DWA is clocked from the same buffered clock as the retimes. The d_cosim output delay is a
        parameter, and one loop transient runs with a short one. The SDC minimum output delay comes with
        the DWA flow.
-     - Project row ``dwa_short_delay`` (``dc_code`` at ff_cold with a 0.3 ns DWA delay) and ``retime_capture`` at every corner. The hold rows of the flow are not built yet.
+     - ``make dwa-short-delay`` (``dc_code`` at ff_cold with a 0.3 ns DWA delay), recorded in
+       ``doc/runs/dwa_short_delay.log``, and row ``retime_capture`` at every corner. The hold rows of the
+       flow are not built yet.
    * - R3
      - pm1, ugf1 and dac_sigma bind the extracted core, but a configuration of kind models judges them on
        schematics, so a layout that loses phase margin would still pass.
      - serious
      - A configuration of kind analog for integrator1 with dac_main, running opamp1_loop and dac_match on
        the extracted netlist at every corner with the same limits.
-     - Comes with the drawn core, which is not built yet. It stands in ``signoff/pending``.
+     - ``signoff/integrator1_dac.toml`` (kind analog) runs ``opamp1_loop`` and ``dac_match`` on the
+       extracted core at every corner, with DRC, LVS and extraction. See R11 and R14.
    * - R4
      - A signed error_pct passes a mean code that reads low by 1.9 %, because the rows hold only a maximum.
      - serious
@@ -113,3 +117,97 @@ covers the case, or the part that will carry it while that part is not built; su
        sigma is right.
      - Unit tests of ``benches/dc_code_post.py`` with a known error of each sign. ``dc_diff_pct`` comes
        with the model.
+   * - R5
+     - ``loop_delay_ns`` ran from the clock's rising edge to the retimed output and left out the summing-node
+       pole (0.7 to 0.9 ns) and the comparator preamplifier's lag (1.6 to 3.0 ns), so the latch saw the
+       direct path at about 0.61 to 0.65 T while the coefficients assume 0.5 T.
+     - serious
+     - A ``loop_delay`` bench opens the loop at the comparators, steps each DAC by one unit through the
+       retimes and reads the preamplifier outputs. The preamplifier was made faster.
+     - ``loop_delay`` at every corner, project row ``direct_delay`` (``direct_delay_t`` at most 0.57).
+       ``main_delay_t`` is printed for the model, which solves the coefficients again.
+   * - R6
+     - Every DC row ran without mismatch, so op-amp offset and the R1, CM-source and DAC-unit mismatches
+       were never bounded.
+     - serious
+     - An ``offset`` bench servos the input of ``integrator1_dac`` to hold the integrator at rest and
+       takes the mean of codes 3 and 4, with complementary units so that unit mismatch cancels as in the
+       running loop.
+     - ``offset``, 30 seeds at tt, project row ``offset`` (3 sigma at most 8 mV).
+   * - R7
+     - The comparator offset came from a hand deck outside CI, so the model would have no figure to read.
+     - minor
+     - A ``comparator_offset`` bench, one mismatch sample a run.
+     - ``comparator_offset``, 30 seeds at tt. The plan's 5 mV sigma stays listed while it is missed.
+   * - R8
+     - The plan asked for low-crossing retime outputs, which suit PMOS switches. The NMOS steering switches
+       need the high crossing that the built cell has.
+     - minor, plan only
+     - The plan was corrected. The circuit stays.
+     - Rows ``dac_settle`` and ``retime_delay``.
+   * - R9
+     - ``dc_code`` took 10.6 to 13.1 CPU-min at ss_cold, and extraction and five more loop transients
+       were still to come.
+     - serious
+     - The trim search runs the replica in an ngspice run of its own, so the loop transient leaves out
+       about 130 devices. The loop transient's step limit is 5 ns. ``dwa_short_delay`` moved to a make
+       target.
+     - CI prints the slowest loop transient's CPU time and CPU-s a period (``loop_cpu_s``,
+       ``loop_cpu_s_per_period`` of ``dc_code``).
+   * - R10
+     - The trim took code 0 at ss_hot and code 7 at ff_cold, so crossed corners might fall outside the
+       range.
+     - minor
+     - The crossed corners were run (``doc/corners.md``). The law stays as long as every residue is within
+       6 %.
+     - Project row ``trim_residue`` at every corner; ``make crossed``.
+   * - R11
+     - On an extracted netlist no source can be inserted inside the flat core, so ``opamp1_loop`` had no
+       place to break the loop.
+     - serious
+     - The op-amp outputs (aop, aon) and the integrator output net (outp, outn) are separate pins of the
+       core, joined at the level above.
+     - ``opamp1_loop`` on the extracted core at every corner (rows ``pm1``, ``ugf1``).
+   * - R12
+     - The retimes' dvss and the analog avss both tap the substrate, which Magic extracts as one net.
+     - serious
+     - The retime area of the DAC array lies under the substrate-isolation marker with its own dvss taps.
+     - LVS of the core.
+   * - R13
+     - Seven units never balance. The nearest codes leave one I_u (114 mV at the input), and on the
+       extracted core the loop bench lost the DC path that the schematic bench gave the virtual grounds.
+     - serious
+     - vgp and vgn are pins of the core. The loop bench and the trim replica leave the core's retimes
+       unpowered and sink 3.5 I_u from each virtual ground through copies of the NMOS unit. The offset
+       bench averages codes 3 and 4.
+     - ``opamp1_loop`` prints ``out_cm_v`` and ``out_diff_mv`` (project rows ``opamp1_out_cm`` and
+       ``opamp1_out_diff``), ``offset``.
+   * - R14
+     - Devices are renumbered in an extracted netlist, so ``dac_match`` could not read one unit's current
+       and ``headroom``'s device probes would fail.
+     - serious
+     - ``dac_match`` holds vgp and vgn with sources and takes each unit as the step in the vgp current
+       when that unit alone steers there, through the retimes. ``headroom`` builds integrator1 from the
+       leaf cells and says that its figures are schematic.
+     - ``dac_sigma`` in both configurations, ``headroom``.
+   * - R15
+     - The CI budget did not add up: 14 loop transients at 3.6 CPU-s a period need over 160 CPU-min.
+     - serious
+     - As R9, and 13 loop transients in CI.
+     - CI prints the slowest loop transient's CPU time. The 2.5 CPU-s a period budget is listed in
+       ``signoff/pending`` while it is missed.
+   * - R16
+     - Only the direct path's delay was to be measured. The c1 and c2 paths add each op-amp's lag, so no
+       single solved delay fits every path at every corner.
+     - serious
+     - ``loop_delay`` steps both DACs and prints each path's delay. The model carries every measured pole
+       and delay and solves the coefficients for the loop as built.
+     - ``loop_delay`` at every corner. ``ntf_peak`` and ``eld_loss`` come with the model, which is not
+       built yet.
+   * - R17
+     - A larger k0 realised by a larger summer resistance slows the summing node past its 1 ns row.
+     - minor
+     - A larger k0 will scale the direct units' current with wider sinks that keep their 0.30 V
+       compliance.
+     - Rows ``summing_pole`` and ``direct_dac_compliance``. The coefficients are solved again with the
+       model.

@@ -39,3 +39,11 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Direct DAC unit 2.5 % high.** Without a cascode its drain sat at 0.52 V, not 0.2 V, so the sink was trimmed to W=19.5. It was later replaced by the cascoded unit below.
 - **Direct DAC compliance of 0.31 V at four corners** against 0.30 V, with an uncascoded sink. A wider and longer sink and a self-cascode did not help. The direct unit now uses the main unit's cascode on vbnc, which gives 0.18 to 0.27 V and makes the two units equal.
 - **DAC current settled in 0.72 ns at ss_hot** against 0.5 ns. The switch turning off kicked the tail node down by about 25 mV, and the gate's falling edge coupled through the switch overlap capacitance. A MIM capacitor on the tail node made it worse. A cascode with two fingers (half the drain area), lvt switches of W=2, and lvt pull-downs with wider pull-ups in the retime's slave and output stages give 0.24 to 0.45 ns. The retime's clock inputs were left unchanged so that the clock buffer's load holds.
+
+## Drawn core
+- **opamp1_loop on the core found the op-amp at a rail** (-1.16 V differential). The retimes are latches with no defined DC state, and the nodesets meant to pick one were lost when the operating point fell back to gmin stepping, which put all seven units on one side. The loop bench now leaves the core's retimes unpowered, so every unit switch is off, and loads each virtual ground with 3.5 I_u from copies of the NMOS unit. The trim replica does the same.
+- **Segmented R1 read 4.2 % high on the extracted core.** Each drawn segment carries the model's head resistance (about 221 Ohm at 1.41 um), which a single schematic device of the summed length has only once. The schematics now list R1, R_ref, R3, R4, R7 and R8 as the drawn series segments, with lengths (20.503, 20.473 and 19.081 um) that keep the first cut's resistances.
+- **Common-mode phase margin of opamp1 fell from 48 to 37 degrees at ff_cold once extracted.** About 32 fF of wiring on the CM sense node cms, and less on cmc, cmd, ctail and the tail, added phase lag that the 5 x 5 um sense bypass capacitors could not swamp. XC3 and XC4 are now 11 x 11 um, which gives 49.8 to 59.1 degrees on the extracted core.
+- **startup lost its reference current** when R_ref moved to the generator-width resistor, because the bench read the body current at @r.xbias.xr1.rbody and the resistor now sits one level down inside the kit's width subcircuit. The bench reads @r.xbias.xr1.x0.rbody.
+- **Latch-up rule in the middle of the DAC sink array.** Magic flagged N diffusion more than 15 um from a tap. A substrate tap line runs between the two sink columns, joined on local interconnect under the vbn mesh.
+- **CMFB capacitors of 11 um did not fit where the 5 um ones sat.** They ran into the avdd riser and the straps to the DAC array, and broke MIM spacing rules. The caps moved to the gap between the upper tap rows over bare substrate, the avdd riser moved to metal2, and the channel to the DAC array widened by 1.5 um.
