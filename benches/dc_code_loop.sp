@@ -48,6 +48,9 @@ option numdgt=9
 save v(clk) v(inp_source) v(inn_source) v(avdd) i(vavdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 option reltol=1e-3
 * A 5 ns step limit leaves the step between the clock edges to the truncation error control.
+* Device bypass skips re-evaluating devices whose terminals have not moved; at ss_cold it gave the same
+* mean code over the 200 cycles as a run without it, with the loop delay within 16 ps.
+option bypass=1
 tran 1n 6.91125u 0 5n
 let vin = v(inp_source) - v(inn_source)
 let supply_power = -v(avdd)*i(vavdd)
