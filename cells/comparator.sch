@@ -77,8 +77,8 @@ stay saturated with 0.2 V at
 ss_cold and 0.67 V input CM} 890 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MTS
 L=1
-W=96
-nf=12
+W=144
+nf=18
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -93,11 +93,11 @@ C {devices/lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1240 0 0 1 {name=l14 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l15 sig_type=std_logic lab=ts}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=avdd}
-T {3 I_u, pair of sump and refp} 1310 40 0 0 0.25 0.25 {}
+T {4.5 I_u, pair of sump and refp} 1310 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MTR
 L=1
-W=96
-nf=12
+W=144
+nf=18
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -112,10 +112,10 @@ C {devices/lab_pin.sym} 1700 -30 0 0 {name=l17 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1660 0 0 1 {name=l18 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l19 sig_type=std_logic lab=tr}
 C {devices/lab_pin.sym} 1700 0 0 0 {name=l20 sig_type=std_logic lab=avdd}
-T {3 I_u, pair of sumn and refn} 1730 40 0 0 0.25 0.25 {}
+T {4.5 I_u, pair of sumn and refn} 1730 40 0 0 0.25 0.25 {}
 T {PREAMP} 0 200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M1
-L=0.8
+L=0.5
 W=26
 nf=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -132,10 +132,12 @@ C {devices/lab_pin.sym} 20 230 0 0 {name=l21 sig_type=std_logic lab=ts}
 C {devices/lab_pin.sym} -20 260 0 1 {name=l22 sig_type=std_logic lab=sump}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l23 sig_type=std_logic lab=ox}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l24 sig_type=std_logic lab=ts}
-T {lvt, weak inversion, W*L = 21 um2 for 2.4 mV
-of Vt mismatch, sized by the node pole, own well} 50 300 0 0 0.25 0.25 {}
+T {lvt, weak inversion, own well. These gates
+load the summing node, whose pole counts in
+the loop delay, so L is short. W*L = 13 um2
+gives 3 mV of Vt mismatch.} 50 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 260 0 0 {name=M2
-L=0.8
+L=0.5
 W=26
 nf=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -153,7 +155,7 @@ C {devices/lab_pin.sym} 400 260 0 1 {name=l26 sig_type=std_logic lab=refp}
 C {devices/lab_pin.sym} 440 290 0 0 {name=l27 sig_type=std_logic lab=oy}
 C {devices/lab_pin.sym} 440 260 0 0 {name=l28 sig_type=std_logic lab=ts}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 260 0 0 {name=M3
-L=0.8
+L=0.5
 W=26
 nf=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -174,7 +176,7 @@ T {each pair compares a summing
 node with its tap, so it sits
 near balance at the trip point} 890 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 260 0 0 {name=M4
-L=0.8
+L=0.5
 W=26
 nf=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -193,33 +195,38 @@ C {devices/lab_pin.sym} 1280 290 0 0 {name=l35 sig_type=std_logic lab=oy}
 C {devices/lab_pin.sym} 1280 260 0 0 {name=l36 sig_type=std_logic lab=tr}
 C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=RLX
 W=1
-L=72.72
+L=36.36
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 490 0 0 {name=l37 sig_type=std_logic lab=ox}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l38 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} -20 520 0 1 {name=l39 sig_type=std_logic lab=avss}
-T {24k: 3 I_u gives 0.41 V CM
-and a gain near 2.6} 50 560 0 0 0.25 0.25 {}
+T {12k: 4.5 I_u gives 0.31 V CM and a gain
+near 1.7. No load capacitor, because the
+preamp lag adds to the direct DAC path's
+loop delay.} 50 560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 420 520 0 0 {name=RLY
 W=1
-L=72.72
+L=36.36
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 420 490 0 0 {name=l40 sig_type=std_logic lab=oy}
 C {devices/lab_pin.sym} 420 550 0 0 {name=l41 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 400 520 0 1 {name=l42 sig_type=std_logic lab=avss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 520 0 0 {name=CX model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 520 0 0 {name=CNX model=cap_mim_m3_1 W=1.75 L=1.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 490 0 0 {name=l43 sig_type=std_logic lab=ox}
-C {devices/lab_pin.sym} 840 550 0 0 {name=l44 sig_type=std_logic lab=avss}
-T {halves the charge kick from the
-StrongARM tail at turn-on, which
-flipped 1 mV decisions at ff_hot} 890 560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 520 0 0 {name=CY model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 550 0 0 {name=l44 sig_type=std_logic lab=ckb}
+T {ckb falls as the latch tail turns on, so
+these cancel the common-mode charge that the
+tail pushes into ox and oy through M5 and M6.
+Without them the kick reaches the shared
+summing node and moves the outer thresholds
+by up to half an LSB at ff_hot.} 890 560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 520 0 0 {name=CNY model=cap_mim_m3_1 W=1.75 L=1.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 490 0 0 {name=l45 sig_type=std_logic lab=oy}
-C {devices/lab_pin.sym} 1260 550 0 0 {name=l46 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 1260 550 0 0 {name=l46 sig_type=std_logic lab=ckb}
 T {STRONGARM, TAIL ON WHILE CKB IS LOW} 0 720 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MT
 L=0.15
@@ -242,8 +249,8 @@ C {devices/lab_pin.sym} 20 780 0 0 {name=l50 sig_type=std_logic lab=avdd}
 T {clocked tail} 50 820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 780 0 0 {name=M5
 L=0.5
-W=16
-nf=2
+W=8
+nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -258,11 +265,14 @@ C {devices/lab_pin.sym} 440 750 0 0 {name=l51 sig_type=std_logic lab=tl}
 C {devices/lab_pin.sym} 400 780 0 1 {name=l52 sig_type=std_logic lab=ox}
 C {devices/lab_pin.sym} 440 810 0 0 {name=l53 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 440 780 0 0 {name=l54 sig_type=std_logic lab=tl}
-T {offset divided by the preamp gain} 470 820 0 0 0.25 0.25 {}
+T {offset divided by the preamp gain. These
+gates are most of the preamp load, so the
+pair is narrow, and a narrow pair also kicks
+the preamp less at tail turn-on.} 470 820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 780 0 0 {name=M6
 L=0.5
-W=16
-nf=2
+W=8
+nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
