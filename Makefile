@@ -36,14 +36,17 @@ layout-png: build/layout/integrator1_dac.gds
 # RECORDED RUNS
 # Too long for CI. Each leaves its log in doc/runs/, committed with the run that made it, failures too.
 CROSSED := ss_cold_hv,ff_hot_lv,ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh,sf_tt,fs_tt
-CROSSED_BENCHES := opamp1_loop opamp2_loop vtoi_loop startup dac_compliance dwa_cosim_check thresholds \
-	summer_check clkbuf_duty headroom loop_delay dc_code
+CROSSED_BENCHES := opamp1_loop opamp2_loop vtoi_loop startup dac_compliance clkbuf_duty dwa_cosim_check \
+	summer_check headroom loop_delay thresholds
 JOBS ?= 4
 
+# dc_code adds the trim residue at each crossed corner; its loop transients take another 70 CPU-min.
 crossed: all
 	@mkdir -p doc/runs
 	signoff sim signoff/crossed/corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 \
 		-j $(JOBS) --out build/crossed 2>&1 | tee doc/runs/crossed.log
+	signoff sim signoff/crossed/corners.toml dc_code --corner $(CROSSED) --at vin_dc=0.4 \
+		-j $(JOBS) --out build/crossed_trim 2>&1 | tee doc/runs/crossed_trim.log
 
 dwa-short-delay: all
 	@mkdir -p doc/runs

@@ -1,6 +1,7 @@
 loop_delay: direct and main DAC paths at the comparator latch inputs, loop opened at the comparators
 .param cm_in=0.70 vref_dc=0.400 trim_code=3 step_direct=0 step_main=0
 .param period=31.25n tfall0=2n tdecide={tfall0 + 1.5*period} tcode={tdecide + 1n}
+.include ../spice/integrator1_dac.spice
 .include ../spice/integrator2.spice
 .include ../spice/quantizer.spice
 .include ../spice/dac_direct.spice

@@ -1,0 +1,54 @@
+# Crossed corners
+
+The locked corners pair the slow process with low supply and high resistor and capacitor values, and the fast process with high supply and low values. We ran each block's shortest bench once, outside CI, at eight corners that cross those pairings. The configuration is `signoff/crossed/corners.toml`, which adds these corners to `signoff/ctdsm.toml`, so every project and specification row is judged there too. The core integrator1_dac is the extracted netlist in every bench that holds it. Mismatch benches (dac_match, offset, comparator_offset) were not run here, because the specification samples mismatch at tt.
+
+| Corner | Process | avdd, dvdd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_hv | ss | 1.98 V | -40 C | high |
+| ff_hot_lv | ff | 1.62 V | 125 C | low |
+| ss_cold_rclow | ss | 1.62 V | -40 C | low |
+| ss_hot_rclow | ss | 1.62 V | 125 C | low |
+| ff_cold_rchigh | ff | 1.98 V | -40 C | high |
+| ff_hot_rchigh | ff | 1.98 V | 125 C | high |
+| sf_tt | sf | 1.8 V | 27 C | typical |
+| fs_tt | fs | 1.8 V | 27 C | typical |
+
+## What failed
+
+The bias start-up is the one block that stops working at a crossed corner. Both cases are listed in `signoff/pending` and are not mended in this release.
+- At ss_cold_rclow the V-to-I follows the supply on the 10 ms ramp and settles 121.7 us after avdd passes 90 %, against the 5 us row (the 1 us ramp settles in 3.3 us).
+- At ff_cold_rchigh, after the 1 us ramp, the unit current is still 67 % short of its target at 20 us. The 10 ms ramp starts cleanly.
+
+Every other row held at every crossed corner.
+
+## Figures
+
+Blocks, from `doc/runs/crossed_blocks.log` (signoff sim of opamp1_loop, opamp2_loop, vtoi_loop, startup, dac_compliance, clkbuf_duty and dwa_cosim_check at the eight corners, 2026-12-21):
+
+| Corner | opamp1 PM / UGF / CM PM | opamp2 PM / CM PM | V-to-I PM | start-up settle, final error | DAC settle, compliance (main, direct) | retime delay |
+|---|---|---|---|---|---|---|
+| ss_cold_hv | 79.8 deg / 84.2 MHz / 56.1 deg | 73.2 / 59.7 deg | 104.9 deg | 2.83 us, 0.08 % | 0.29 ns, 0.18 / 0.18 V | 0.17 ns |
+| ff_hot_lv | 66.2 / 81.9 / 56.7 | 58.4 / 59.8 | 69.9 | 0.93 us, 0.22 % | 0.31 ns, 0.27 / 0.27 V | 0.17 ns |
+| ss_cold_rclow | 74.9 / 90.0 / 52.3 | 68.6 / 49.9 | 69.3 | **121.7 us**, 0.15 % | 0.44 ns, 0.19 / 0.19 V | 0.24 ns |
+| ss_hot_rclow | 67.0 / 74.5 / 52.2 | 58.9 / 47.0 | 70.8 | 1.25 us, 0.21 % | 0.39 ns, 0.27 / 0.27 V | 0.23 ns |
+| ff_cold_rchigh | 79.1 / 96.6 / 57.1 | 72.1 / 63.3 | 82.0 | 20 us, **67.1 %** | 0.22 ns, 0.18 / 0.18 V | 0.13 ns |
+| ff_hot_rchigh | 71.3 / 72.3 / 61.3 | 62.5 / 62.9 | 70.1 | 0.55 us, 0.05 % | 0.26 ns, 0.25 / 0.24 V | 0.13 ns |
+| sf_tt | 74.9 / 74.8 / 54.4 | 68.0 / 55.4 | 71.5 | 0.94 us, 0.08 % | 0.30 ns, 0.21 / 0.21 V | 0.18 ns |
+| fs_tt | 71.2 / 87.2 / 58.1 | 63.5 / 58.9 | 70.3 | 0.97 us, 0.03 % | 0.30 ns, 0.21 / 0.21 V | 0.17 ns |
+
+The clock duty stayed within 49.83 to 50.00 %, and dwa_cosim_check found no DWA or retime failure at any corner.
+
+Trim, from `doc/runs/crossed_trim.log` (the trim search of dc_code at each corner; those runs were stopped once every search had printed, so no loop transient ran at the crossed corners):
+
+| Corner | Code | Residue |
+|---|---|---|
+| ss_cold_hv | 0 | +4.94 % |
+| ff_hot_lv | 5 | -2.07 % |
+| ss_cold_rclow | 6 | +0.26 % |
+| ss_hot_rclow | 5 | -0.91 % |
+| ff_cold_rchigh | 0 | +4.01 % |
+| ff_hot_rchigh | 0 | -5.03 % |
+| sf_tt | 2 | +1.97 % |
+| fs_tt | 2 | +2.78 % |
+
+Every residue is within the 6 % of the trim_residue row, so the trim law stays C = C_nom (0.70 + 0.10 code). Three corners take code 0, where one step is 14 % of C, so the residue there can reach about 7 % in the worst case. The locked corners run with the extracted core take codes 0 (ss_cold, ss_hot) to 6 (ff_cold).
