@@ -43,15 +43,18 @@ JOBS ?= 4
 # dc_code adds the trim residue at each crossed corner; its loop transients take another 70 CPU-min.
 crossed: all
 	@mkdir -p doc/runs
-	signoff sim signoff/crossed/corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 \
-		-j $(JOBS) --out build/crossed 2>&1 | tee doc/runs/crossed.log
-	signoff sim signoff/crossed/corners.toml dc_code --corner $(CROSSED) --at vin_dc=0.4 \
-		-j $(JOBS) --out build/crossed_trim 2>&1 | tee doc/runs/crossed_trim.log
+	{ echo "# Written by make crossed on $$(date -u +%F)"; \
+	  signoff sim signoff/crossed/corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 \
+		-j $(JOBS) --out build/crossed 2>&1; } | tee doc/runs/crossed.log
+	{ echo "# Written by make crossed on $$(date -u +%F)"; \
+	  signoff sim signoff/crossed/corners.toml dc_code --corner $(CROSSED) --at vin_dc=0.4 \
+		-j $(JOBS) --out build/crossed_trim 2>&1; } | tee doc/runs/crossed_trim.log
 
 dwa-short-delay: all
 	@mkdir -p doc/runs
-	signoff sim signoff/ctdsm.toml dc_code --corner ff_cold --at vin_dc=0.4 --at dwa_delay=0.3e-9 \
-		--out build/dwa_short_delay 2>&1 | tee doc/runs/dwa_short_delay.log
+	{ echo "# Written by make dwa-short-delay on $$(date -u +%F)"; \
+	  signoff sim signoff/ctdsm.toml dc_code --corner ff_cold --at vin_dc=0.4 --at dwa_delay=0.3e-9 \
+		--out build/dwa_short_delay 2>&1; } | tee doc/runs/dwa_short_delay.log
 
 # TESTS
 test: pytest signoff

@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners pair the slow process with low supply and high resistor and capacitor values, and the fast process with high supply and low values. We ran each block's shortest bench once, outside CI, at eight corners that cross those pairings. The configuration is `signoff/crossed/corners.toml`, which adds these corners to `signoff/ctdsm.toml`, so every project and specification row is judged there too. The core integrator1_dac is the extracted netlist in every bench that holds it. Mismatch benches (dac_match, offset, comparator_offset) were not run here, because the specification samples mismatch at tt.
+The locked corners pair the slow process with low supply and high resistor and capacitor values, and the fast process with high supply and low values. We ran each block's shortest bench once, outside CI, at eight corners that cross those pairings. The configuration is `signoff/crossed/corners.toml`, which adds these corners to `signoff/ctdsm.toml`, so every project and specification row is judged there too. The core integrator1_dac is the extracted netlist in every bench that holds it. Mismatch benches (dac_match, offset, comparator_offset) were not run here, because the specification samples mismatch at tt. `make crossed` runs every bench below at the eight corners; this release's records were made in parts, with the command at the head of each log in `doc/runs/`.
 
 | Corner | Process | avdd, dvdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -15,11 +15,13 @@ The locked corners pair the slow process with low supply and high resistor and c
 
 ## What failed
 
-The bias start-up is the one block that stops working at a crossed corner. Both cases are listed in `signoff/pending` and are not mended in this release.
-- At ss_cold_rclow the V-to-I follows the supply on the 10 ms ramp and settles 121.7 us after avdd passes 90 %, against the 5 us row (the 1 us ramp settles in 3.3 us).
-- At ff_cold_rchigh, after the 1 us ramp, the unit current is still 67 % short of its target at 20 us. The 10 ms ramp starts cleanly.
+Four rows miss at a crossed corner. Each case is listed in `signoff/pending` and is not mended in this release.
+- Bias start-up at ss_cold_rclow. The V-to-I follows the supply on the 10 ms ramp and settles 121.7 us after avdd passes 90 %, against the 5 us row (the 1 us ramp settles in 3.3 us).
+- Bias start-up at ff_cold_rchigh. After the 1 us ramp the unit current is still 67 % short of its target at 20 us. The 10 ms ramp starts cleanly.
+- headroom at the hot corners. The headroom row is held at ss_cold only, where the plan expected the windows to close first, but at ff_hot_rchigh the comparator margin is -32.5 mV, at ff_hot_lv -16.3 mV, and the DAC sinks sit at -5.4 mV (ss_hot_rclow) and -0.9 mV (ff_hot_lv), all at an input CM of 0.65 V. The DAC compliance rows and the threshold rows still hold at those corners, so the blocks keep working there, but the margin that the row asks for is gone.
+- direct_delay at ff_hot_rchigh, 0.5757 T against 0.57. That corner takes trim code 0, where the summing node and preamplifier are slowest relative to the period.
 
-Every other row held at every crossed corner.
+The thresholds bench at ss_cold_rclow did not finish within its 10 minutes, so that corner has no threshold figure. Every other row held at every crossed corner.
 
 ## Figures
 
@@ -52,3 +54,16 @@ Trim, from `doc/runs/crossed_trim.log` (the trim search of dc_code at each corne
 | fs_tt | 2 | +2.78 % |
 
 Every residue is within the 6 % of the trim_residue row, so the trim law stays C = C_nom (0.70 + 0.10 code). Three corners take code 0, where one step is 14 % of C, so the residue there can reach about 7 % in the worst case. The locked corners run with the extracted core take codes 0 (ss_cold, ss_hot) to 6 (ff_cold).
+
+Quantizer, summing node and loop delay, from `doc/runs/crossed_quantizer.log` (signoff sim of summer_check, headroom, loop_delay and thresholds at the eight corners, 2026-12-21):
+
+| Corner | Threshold error | Decision | Ladder CM against summing node | Summing pole | direct / main delay | Smallest margin (CM 0.65, 0.75 V) |
+|---|---|---|---|---|---|---|
+| ss_cold_hv | 0.043 LSB | 0.88 ns | 1.1 mV | 0.54 ns | 0.548 / 0.629 T | 85.0, 85.9 mV |
+| ff_hot_lv | 0.064 | 0.92 | 2.0 | 0.54 | 0.536 / 0.605 | **-16.3, 0.3** |
+| ss_cold_rclow | not finished | | | 0.41 | 0.550 / 0.607 | 69.6, 70.5 |
+| ss_hot_rclow | 0.022 | 1.26 | 2.4 | 0.52 | 0.552 / 0.625 | **-5.4, -4.3** |
+| ff_cold_rchigh | 0.041 | 0.66 | 0.2 | 0.56 | 0.547 / 0.616 | 88.5, 89.4 |
+| ff_hot_rchigh | 0.040 | 0.71 | 1.2 | 0.70 | **0.576** / 0.675 | **-32.5**, 24.9 |
+| sf_tt | 0.003 | 0.89 | 3.9 | 0.50 | 0.549 / 0.624 | 50.2, 51.2 |
+| fs_tt | 0.021 | 0.93 | 6.2 | 0.57 | 0.549 / 0.617 | 52.2, 53.2 |
