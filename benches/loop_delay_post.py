@@ -8,6 +8,9 @@ import sys
 
 import numpy as np
 
+from dc_code_post import column, crossings
+from dc_code_post import read_data as read_columns
+
 PERIOD = 31.25e-9
 GRID = 5e-12
 RUNS = ("none", "direct", "main")
@@ -21,29 +24,12 @@ MAIN_FIT = (1.0, 1.6)
 
 
 def read_data(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = np.loadtxt(handle, ndmin=2)
-    if not names or rows.shape[1] != len(names) or rows.shape[0] < 10:
-        raise ValueError(f"{path}: expected a header and at least 10 rows of {len(names)} columns")
-    if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) <= 0):
+    """Columns of a wrdata file, with time rising and every value finite."""
+    data = read_columns(path)
+    rows = np.column_stack(list(data.values()))
+    if not np.all(np.isfinite(rows)) or np.any(np.diff(data["time"]) <= 0):
         raise ValueError(f"{path}: time does not increase or a value is not finite")
-    return {re.sub(r"^v\((.*)\)$", r"\1", name.lower()): rows[:, index] for index, name in enumerate(names)}
-
-
-def column(data, name):
-    if name not in data:
-        raise ValueError(f"no column {name}; found {', '.join(data)}")
-    return data[name]
-
-
-def crossings(time, wave, level, rising):
-    """Times where wave crosses level in one direction, linearly interpolated."""
-    above = wave > level
-    index = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return data
 
 
 def code_steps(time, wave, level):
