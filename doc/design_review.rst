@@ -194,8 +194,9 @@ covers the case, or the part that will carry it while that part is not built; su
      - The CI budget did not add up: 14 loop transients at 3.6 CPU-s a period need over 160 CPU-min.
      - serious
      - As R9, and 13 loop transients in CI.
-     - CI prints the slowest loop transient's CPU time. The 2.5 CPU-s a period budget is listed in
-       ``signoff/pending`` while it is missed.
+     - CI prints the slowest loop transient's CPU time. On the extracted core dc_code took 2.35 CPU-s a
+       period at ss_cold and 3.59 at ff_cold in the CI run of 2026-12-21, and the whole run 36 minutes,
+       which stands in ``signoff/pending`` as ``ci_time``.
    * - R16
      - Only the direct path's delay was to be measured. The c1 and c2 paths add each op-amp's lag, so no
        single solved delay fits every path at every corner.
