@@ -30,6 +30,13 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **1 mV decisions inverted at ff_hot.** The StrongARM tail kick on the 65 fF preamp outputs exceeded the signal. A 60 fF MIM on each output, with the loads cut to 24 kOhm and the tail raised to 3 I_u, keeps the time constant and swamps the kick.
 - **Summing-node pole of 1.03 ns at ss_hot** with W=30 inputs. Inputs of W=26 L=0.8 give 0.91 ns.
 
+
+## Loop delay
+- **The latch saw the direct DAC path at 0.611 T at tt and 0.647 T at ss_hot** (loop_delay on the first cut), against the 0.57 T budget. The preamplifier's 24 kOhm loads with their 60 fF MIM capacitors lagged the summing node by up to 3 ns. The loads are now 12 kOhm with no capacitor and 4.5 I_u of tail current, and the input pairs are L = 0.5, which also brings the summing-node pole from 0.91 to 0.68 ns at ss_hot. direct_delay_t is 0.537 to 0.564 T.
+- **Outer thresholds 0.5 LSB off at ff_hot once the preamp capacitors were removed.** The latch tail's common-mode kick reached the shared summing node through the unloaded preamp outputs. A 7 fF MIM from each preamp output to ckb cancels the kick (0.064 LSB, as in the first cut), at a cost of about 0.005 T of direct delay.
+- **A larger comparator input pair for offset cost the delay row.** With the first cut's L = 0.8 pair, direct_delay_t was 0.575 T at ss_hot, so the pair stays at L = 0.5 and the comparator offset (8.7 mV sigma against the plan's 5 mV) is left to the model.
+- **loop_delay's subtraction drifted by 13 mV.** The latch's kick at the rising edge after the step differed between the runs. The bench's clock stops low after the falling edge that takes the step.
+
 ## DACs, retimes and DWA
 - **vlnggen wrote a hidden library.** It names the library from a .v argument only. The make rule links build/dwa/dwa.v to rtl/dwa.sv.
 - **Verilator -Wall stopped on an unused mask bit.** The selection mask is 7 bits wide.
