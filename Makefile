@@ -53,7 +53,7 @@ crossed: all
 dwa-short-delay: all
 	@mkdir -p doc/runs
 	{ echo "# Written by make dwa-short-delay on $$(date -u +%F)"; \
-	  signoff sim signoff/ctdsm.toml dc_code --corner ff_cold --at vin_dc=0.4 --at dwa_delay=0.3e-9 \
+	  signoff sim signoff/ctdsm.toml dc_code --corner ff_cold --at vin_dc=0.4 --at dwa_delay=0.689e-9 \
 		--out build/dwa_short_delay 2>&1; } | tee doc/runs/dwa_short_delay.log
 
 # TESTS
@@ -75,3 +75,4 @@ clock:
 clean:
 	rm -rf build spec
 include mk/dwa.mk
+include mk/dwa_logic.mk

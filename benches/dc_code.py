@@ -12,7 +12,7 @@ import dc_code_post
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
-DEFAULTS = {"vin_dc": 0.4, "cm_in": 0.70, "vref_dc": 0.400, "dwa_delay": 3e-9, "trim_code": 3}
+DEFAULTS = {"vin_dc": 0.4, "cm_in": 0.70, "vref_dc": 0.400, "dwa_delay": 7.28e-9, "trim_code": 3}
 LOOP_PERIODS = 221
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 

@@ -5,7 +5,7 @@
 .include dwa.spice
 
 .subckt ctdsm avdd avss dvdd dvss inp inn vref clk rst_n trim0 trim1 trim2
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 params: dwa_delay=3n
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 params: dwa_delay=7.28n
 
 * BIAS
 xbias avdd avss vref vbn vbnc vbp vbpc vcmo ib1 ib2 bias
@@ -21,7 +21,7 @@ xclk clk ck ckb dvdd dvss clkbuf
 xquant sump sumn ckb inp inn vcmo vbp vbpc vbn vbnc avdd avss t0 t1 t2 t3 t4 t5 t6 quantizer
 
 * FEEDBACK
-* dwa_delay is the logic's clock-to-output delay, a stand-in for the flow's worst path
+* dwa_delay is the slowest path of the routed DWA at the slow corner, thermometer input to output (make dwa-flow)
 xdwa t0 t1 t2 t3 t4 t5 t6 ck rst_n u0 u1 u2 u3 u4 u5 u6 dvdd dvss dwa clk_to_out={dwa_delay}
 xdirect sump sumn t0 t1 t2 t3 t4 t5 t6 ck dout0 dout1 dout2 dout3 dout4 dout5 dout6
 + vbn vbnc dvdd dvss avss dac_direct

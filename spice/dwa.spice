@@ -1,4 +1,4 @@
-.subckt dwa t0 t1 t2 t3 t4 t5 t6 ck rst_n u0 u1 u2 u3 u4 u5 u6 dvdd dvss params: clk_to_out=3n
+.subckt dwa t0 t1 t2 t3 t4 t5 t6 ck rst_n u0 u1 u2 u3 u4 u5 u6 dvdd dvss params: clk_to_out=7.28n
 
 * INPUT BRIDGES
 * Inputs switch at half of dvdd. The 1 ps input delay keeps every bridge delay explicit.
