@@ -61,6 +61,8 @@ while k < 7
   let threshold = v(tap$&k) - v(tap$&other)
   set name = th$&k
   alterparam $name = $&threshold
+  let threshold_mv = 1000*threshold
+  echo "threshold_mv_$&k = $&threshold_mv"
   let k = k + 1
 end
 

@@ -38,9 +38,9 @@ Vx1n x1n 0 0.55
 Vx2p x2p 0 0.55
 Vx2n x2n 0 0.55
 
-* DIRECT DAC AT MID CODE
-Fdp sump 0 Vsense 0.5
-Fdn sumn 0 Vsense 0.5
+* DIRECT DAC AT MID CODE, 3.5 units of 1.098 I_u per side
+Fdp sump 0 Vsense 0.54894
+Fdn sumn 0 Vsense 0.54894
 
 * DUT
 Xsum inp inn x1p x1n x2p x2n sump sumn vbn vbnc avss summer
@@ -62,7 +62,7 @@ let g = mag(v(sump) - v(sumn))
 meas ac gain_dc find g at=1e6
 let g3 = gain_dc / sqrt(2)
 meas ac f3db when g = g3 fall=1
-let attenuation = gain_dc / 1.35667
+let attenuation = gain_dc / 1.39158
 let swing_mv = 1000 * attenuation * 0.8 * 0.7943 / 2
 let pole_ns = 1e9 / (2 * pi * f3db)
 print attenuation swing_mv pole_ns

@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 0 1070 0 0 {name=l48 sig_type=std_logic lab=avss}
 T {CM REPLICA} 0 1240 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1300 0 0 {name=RRP
 W=1
-L=104.09
+L=101.45
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -192,7 +192,7 @@ at 6.5 times the resistance:
 6.5 Ru} 50 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 420 1300 0 0 {name=RRN
 W=1
-L=104.09
+L=101.45
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 400 1300 0 1 {name=l54 sig_type=std_logic lab=avss}
 T {6.5 Ru} 470 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 840 1300 0 0 {name=RR1
 W=1
-L=91.68
+L=105.03
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 820 1300 0 1 {name=l57 sig_type=std_logic lab=avss}
 T {3.25 R1s} 890 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 1300 0 0 {name=RR2
 W=1
-L=320.0
+L=393.43
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 1240 1300 0 1 {name=l60 sig_type=std_logic lab=avss}
 T {3.25 R2s} 1310 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MRS
 L=10
-W=40
+W=42.11
 nf=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -238,11 +238,11 @@ C {devices/lab_pin.sym} 20 1530 0 0 {name=l61 sig_type=std_logic lab=rep}
 C {devices/lab_pin.sym} -20 1560 0 1 {name=l62 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 1590 0 0 {name=l63 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l64 sig_type=std_logic lab=avss}
-T {2 I_u = 13 I_u / 6.5,
-the summer sinks 6.5 I_u per side} 50 1600 0 0 0.25 0.25 {}
+T {2.11 I_u = 13.69 I_u / 6.5,
+the summer sinks 6.84 I_u per side} 50 1600 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1560 0 0 {name=MRC
 L=0.5
-W=40
+W=42.11
 nf=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -18,75 +18,75 @@ C {devices/iopin.sym} -400 -600 0 0 {name=p10 lab=avss}
 T {SUMMING RESISTORS} 0 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RUP
 W=1
-L=15.02
+L=14.614
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=sump}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l3 sig_type=std_logic lab=avss}
-T {Ru 5.26k, b = 1.35667} 50 40 0 0 0.25 0.25 {}
+T {Ru 5.13k, b = 1 + k0 = 1.39158} 50 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 420 0 0 0 {name=R1SP
 W=1
-L=27.4
+L=31.507
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l4 sig_type=std_logic lab=x1p}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=sump}
 C {devices/lab_pin.sym} 400 0 0 1 {name=l6 sig_type=std_logic lab=avss}
-T {R1s 9.28k} 470 40 0 0 0.25 0.25 {}
+T {R1s 10.6k, c1 = 0.67231} 470 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 840 0 0 0 {name=R2SP
 W=1
-L=97.65
+L=120.243
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 840 -30 0 0 {name=l7 sig_type=std_logic lab=x2p}
 C {devices/lab_pin.sym} 840 30 0 0 {name=l8 sig_type=std_logic lab=sump}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l9 sig_type=std_logic lab=avss}
-T {R2s 32.1k} 890 40 0 0 0.25 0.25 {}
+T {R2s 39.4k, c2 = 0.18108} 890 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 0 0 0 {name=RUN
 W=1
-L=15.02
+L=14.614
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1260 -30 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1260 30 0 0 {name=l11 sig_type=std_logic lab=sumn}
 C {devices/lab_pin.sym} 1240 0 0 1 {name=l12 sig_type=std_logic lab=avss}
-T {Ru 5.26k, b = 1.35667} 1310 40 0 0 0.25 0.25 {}
+T {Ru 5.13k, b = 1 + k0 = 1.39158} 1310 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1680 0 0 0 {name=R1SN
 W=1
-L=27.4
+L=31.507
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1680 -30 0 0 {name=l13 sig_type=std_logic lab=x1n}
 C {devices/lab_pin.sym} 1680 30 0 0 {name=l14 sig_type=std_logic lab=sumn}
 C {devices/lab_pin.sym} 1660 0 0 1 {name=l15 sig_type=std_logic lab=avss}
-T {R1s 9.28k} 1730 40 0 0 0.25 0.25 {}
+T {R1s 10.6k, c1 = 0.67231} 1730 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=R2SN
 W=1
-L=97.65
+L=120.243
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l16 sig_type=std_logic lab=x2n}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l17 sig_type=std_logic lab=sumn}
 C {devices/lab_pin.sym} 2080 0 0 1 {name=l18 sig_type=std_logic lab=avss}
-T {R2s 32.1k} 2150 40 0 0 0.25 0.25 {}
+T {R2s 39.4k, c2 = 0.18108} 2150 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=RSH
 W=1
-L=51.72
+L=45.881
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 490 0 0 {name=l19 sig_type=std_logic lab=sump}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l20 sig_type=std_logic lab=sumn}
 C {devices/lab_pin.sym} -20 520 0 1 {name=l21 sig_type=std_logic lab=avss}
-T {17.2k across the pair brings the
-node to 2.245k per side, A = 0.3147,
+T {15.3k across the pair keeps the
+node at 2.245k per side,
 +-0.10 V per side at -2 dBFS} 50 560 0 0 0.25 0.25 {}
 T {CM SINK} 0 720 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MSP
@@ -107,8 +107,8 @@ C {devices/lab_pin.sym} 20 750 0 0 {name=l22 sig_type=std_logic lab=cmp}
 C {devices/lab_pin.sym} -20 780 0 1 {name=l23 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l24 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l25 sig_type=std_logic lab=avss}
-T {3 I_u: with 3.5 I_u of direct DAC
-the node CM sits at 0.524 V} 50 820 0 0 0.25 0.25 {}
+T {3 I_u: with 3.84 I_u of direct DAC
+the node CM sits near 0.52 V} 50 820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 780 0 0 {name=MCP
 L=0.5
 W=60
@@ -146,8 +146,8 @@ C {devices/lab_pin.sym} 860 750 0 0 {name=l30 sig_type=std_logic lab=cmn}
 C {devices/lab_pin.sym} 820 780 0 1 {name=l31 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 860 810 0 0 {name=l32 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 860 780 0 0 {name=l33 sig_type=std_logic lab=avss}
-T {3 I_u: with 3.5 I_u of direct DAC
-the node CM sits at 0.524 V} 890 820 0 0 0.25 0.25 {}
+T {3 I_u: with 3.84 I_u of direct DAC
+the node CM sits near 0.52 V} 890 820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 780 0 0 {name=MCN
 L=0.5
 W=60

@@ -21,7 +21,8 @@ xclk clk ck ckb dvdd dvss clkbuf
 xquant sump sumn ckb inp inn vcmo vbp vbpc vbn vbnc avdd avss t0 t1 t2 t3 t4 t5 t6 quantizer
 
 * FEEDBACK
-* dwa_delay is the slowest path of the routed DWA at the slow corner, thermometer input to output (make dwa-flow)
+* dwa_delay is the slowest path of the routed DWA at the slow corner, thermometer input to output
+* (7.28 ns, make dwa-flow, doc/runs/dwa_flow.log)
 xdwa t0 t1 t2 t3 t4 t5 t6 ck rst_n u0 u1 u2 u3 u4 u5 u6 dvdd dvss dwa clk_to_out={dwa_delay}
 xdirect sump sumn t0 t1 t2 t3 t4 t5 t6 ck dout0 dout1 dout2 dout3 dout4 dout5 dout6
 + vbn vbnc dvdd dvss avss dac_direct
