@@ -11,15 +11,11 @@ rsum_inn inn_source sum_inn 1g
 rpin_inp inp sum_inp 1m
 rpin_inn inn sum_inn 1m
 
-* DC PATHS
-* An inductor across each integrator holds its op-amp at the operating point against the op-amp's own
-* offset and leaves the transfers alone above a few kHz (resonance near 1.3 kHz with C1, 1.8 kHz with
-* C2). The replica's 10 Mohm resistors are lifted once the trim code is chosen.
-lfb1p x1n vgp 10k
-lfb1n x1p vgn 10k
-lfb2p x2n vg2p 10k
-lfb2n x2p vg2n 10k
-.nodeset v(x1p)=0.55 v(x1n)=0.55 v(vgp)=0.55 v(vgn)=0.55 v(x2p)=0.55 v(x2n)=0.55 v(vg2p)=0.55 v(vg2n)=0.55
+* DC PATH OF INTEGRATOR2
+* As the replica's 10 Mohm on integrator1, 100 Mohm gives integrator2 a DC point. Their leak poles, near
+* 10 kHz and 2 kHz, sit far below the band and below the fit's lowest frequency.
+rfb2p x2n vg2p 100meg
+rfb2n x2p vg2n 100meg
 
 * MAIN DAC CURRENT INJECTION
 * A differential AC current into the virtual grounds stands for the main DAC; it is off in the input run.
@@ -34,8 +30,6 @@ alter rsum_inp = 25
 alter rsum_inn = 25
 alter rpin_inp = 1g
 alter rpin_inn = 1g
-alter rfbp = 1g
-alter rfbn = 1g
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
