@@ -33,21 +33,23 @@ def main(environ=os.environ):
         header, netlist = environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"]
         values = dc_code.parameters(environ)
 
-        # TRANSISTORS
+        # TRIM AND MODEL BLOCKS
+        # Both trim searches start from a run at the default code. The blocks run first, because
+        # they are cheap and their trim code must be the loop's.
         trim, _ = dc_code.run(dc_code.compose(dc_code.BENCHES / "dc_code_trim.sp", header, netlist, values),
                               "trim", folder)
+        raw, block_cpu = model_blocks.simulate(folder, header, netlist, dict(values))
         values["trim_code"] = dc_code.need(trim, "trim_code", "trim")
-        _, loop_cpu = dc_code.run(dc_code.compose(dc_code.BENCHES / "dc_code_loop.sp", header, netlist, values),
-                                  "loop", folder)
-        transistors = dc_code_post.analyse(dc_code_post.read_data(folder / "dc_code.dat"), cycles=200)
-
-        # MODEL, from the same corner's block simulations without mismatch
-        raw, block_cpu = model_blocks.simulate(folder, header, netlist, values)
         flat, side = model_blocks.figures(raw, mismatch=False)
         if side["trim_code"] != values["trim_code"]:
             raise RuntimeError(f"the model's trim code {side['trim_code']} is not the loop's {values['trim_code']}")
         blocks = model_blocks_set.from_flat(flat)
         (folder / "blocks.txt").write_text(model_blocks_set.write_flat(blocks))
+
+        # TRANSISTORS
+        _, loop_cpu = dc_code.run(dc_code.compose(dc_code.BENCHES / "dc_code_loop.sp", header, netlist, values),
+                                  "loop", folder)
+        transistors = dc_code_post.analyse(dc_code_post.read_data(folder / "dc_code.dat"), cycles=200)
         model_volts = model_mean_volts(blocks, transistors["input_v"])
     except (KeyError, OSError, ValueError, RuntimeError) as error:
         print(f"agreement: {error}", file=sys.stderr)
@@ -60,6 +62,7 @@ def main(environ=os.environ):
         "input_v": transistors["input_v"],
         "trim_code": values["trim_code"],
         "loop_cpu_s": loop_cpu,
+        "loop_cpu_s_per_period": loop_cpu / dc_code.LOOP_PERIODS,
         "block_cpu_s": block_cpu,
     }
     for name, value in result.items():

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by readers who had only the requirements and the plan.
 They worked concrete cases by hand and with small behavioural loop models. A second reading of the plan
 added four cases (R1 to R4 below). The first transistor-level cut was then read as netlists and run again,
-and the changed plan (loop delay, drawn core, offset and CI time) was read once more, which added R5 to R17. Every fix is now part of the plan. The last column names the run that
+and the changed plan (loop delay, drawn core, offset and CI time) was read once more, which added R5 to R17. R18 to R20 came from the behavioural model's runs, not from a reading. Every fix is now part of the plan. The last column names the run that
 covers the case, or the part that will carry it while that part is not built; such parts stand in
 ``signoff/pending``.
 
@@ -21,14 +21,15 @@ covers the case, or the part that will carry it while that part is not built; su
      - The noise transfer function was solved for a peak gain of 1.5 (3.52 dB), above the 3.5 dB limit.
      - serious
      - Peak gain 1.49 (3.46 dB), coefficients solved again.
-     - Row ``ntf_peak`` of the model bench, with a unit test above 3.5 dB. The model is not built yet.
+     - Row ``ntf_peak`` of the model bench at every corner, computed from the loop as built, and a unit
+       test of the ideal loop (3.46 dB).
    * - 2
      - The SNDR budget used the linear SQNR (77 dB). A sample-level loop gives 71 dB for a -6 dBFS tone
        just under 50 kHz, whose fifth harmonic falls in band, and the 64 dB row held by 0.3 dB.
      - serious
      - SQNR is budgeted from sample-level runs. The model reports the worst of five tones in 45 to 55 kHz.
        Comparator offset sigma at most 5 mV.
-     - Row ``sndr`` at every corner. The model is not built yet.
+     - Row ``sndr`` of the model bench at every corner.
    * - 3
      - A trim code taken from R1 C1 alone misses the op-amps' own gain loss (7.8 % for opamp1, 14.5 % for
        opamp2 at 30 MHz), and two corners sat on the end codes.
@@ -66,14 +67,15 @@ covers the case, or the part that will carry it while that part is not built; su
        error leaked back through Ru into the source.
      - minor
      - 25 Ohm bench source, stated in the datasheet as the largest driver impedance.
-     - Every loop bench drives the inputs through 25 Ohm. The model run at ff_cold with 0 and 25 Ohm and the
-       ``agreement`` row come with the model, which is not built yet.
+     - Every loop bench drives the inputs through 25 Ohm, and the model's block runs measure the input
+       path through it, which ``agreement`` compares with the transistors. The model does not carry the
+       quantization error that leaks back through Ru, and no model run compares 0 with 25 Ohm.
    * - 8
      - The built loop delay was budgeted at 0.03 T, but retime, duty error and the summing-node pole add
        to about 0.07 T.
      - minor
      - Budget 0.57 T. The model solves the coefficients again for the delay measured on transistors.
-     - ``dc_code`` prints ``loop_delay_ns``. Rows ``eld_loss`` and ``sndr`` come with the model.
+     - ``dc_code`` prints ``loop_delay_ns``. Rows ``eld_loss`` and ``sndr`` of the model bench.
    * - 9
      - Nothing checked that the DWA settles within the half period, and a pointer sampled on the rising
        edge races the comparators.
@@ -81,7 +83,7 @@ covers the case, or the part that will carry it while that part is not built; su
      - The pointer advances on the falling edge. The SDC gives the inputs 2 ns after the rising edge and
        requires the outputs 1.5 ns before the falling edge.
      - The pointer edge is in ``rtl/dwa.sv`` and run by ``dwa_cosim_check``. Rows ``dwa_slow_setup`` and
-       ``dwa_fast_hold`` come with the DWA flow, which is not built yet.
+       ``dwa_fast_hold`` of the DWA flow (``flow/dwa_flow.py``).
    * - R1
      - The start-up row measured settling to the final value, so a bias that never starts (final current
        near 0) passed. The 1 us ramp also hid a weak starter, and every loop bench starts from a settled
@@ -97,11 +99,11 @@ covers the case, or the part that will carry it while that part is not built; su
        checks the outputs.
      - serious
      - The DWA is clocked from the same buffered clock as the retimes. The d_cosim output delay is a
-       parameter, and one loop transient runs with a short one. The SDC minimum output delay comes with
-       the DWA flow.
-     - ``make dwa-short-delay`` (``dc_code`` at ff_cold with a 0.3 ns DWA delay), recorded in
-       ``doc/runs/dwa_short_delay.log``, and row ``retime_capture`` at every corner. The hold rows of the
-       flow are not built yet.
+       parameter, and one loop transient runs with the routed DWA's shortest path. The SDC's minimum
+       output delay holds every output for the retime hold (0.05 ns) plus the clock skew (0.10 ns).
+     - ``make dwa-short-delay`` (``dc_code`` at ff_cold with the fast corner's 0.689 ns), recorded in
+       ``doc/runs/dwa_short_delay.log``, row ``retime_capture`` at every corner, and rows
+       ``dwa_slow_hold`` and ``dwa_fast_hold`` of the DWA flow.
    * - R3
      - pm1, ugf1 and dac_sigma bind the extracted core, but a configuration of kind models judges them on
        schematics, so a layout that loses phase margin would still pass.
@@ -115,8 +117,8 @@ covers the case, or the part that will carry it while that part is not built; su
      - serious
      - ``error_pct`` and ``dc_diff_pct`` are magnitudes. ``unit_error_pct`` stays signed, so that its
        sigma is right.
-     - Unit tests of ``benches/dc_code_post.py`` with a known error of each sign. ``dc_diff_pct`` comes
-       with the model.
+     - Unit tests of ``benches/dc_code_post.py`` with a known error of each sign. ``agreement`` prints
+       ``dc_diff_pct`` as a magnitude.
    * - R5
      - ``loop_delay_ns`` ran from the clock's rising edge to the retimed output and left out the summing-node
        pole (0.7 to 0.9 ns) and the comparator preamplifier's lag (1.6 to 3.0 ns), so the latch saw the
@@ -203,12 +205,35 @@ covers the case, or the part that will carry it while that part is not built; su
      - serious
      - ``loop_delay`` steps both DACs and prints each path's delay. The model carries every measured pole
        and delay and solves the coefficients for the loop as built.
-     - ``loop_delay`` at every corner. ``ntf_peak`` and ``eld_loss`` come with the model, which is not
-       built yet.
+     - ``loop_delay`` at every corner. ``ntf_peak`` and ``eld_loss`` of the model bench at every corner.
+       See R18.
    * - R17
      - A larger k0 realised by a larger summer resistance slows the summing node past its 1 ns row.
      - minor
-     - A larger k0 will scale the direct units' current with wider sinks that keep their 0.30 V
-       compliance.
-     - Rows ``summing_pole`` and ``direct_dac_compliance``. The coefficients are solved again with the
-       model.
+     - The solved k0 of 0.39158 scales the direct units' sinks to W = 21.96, 1.098 times the main unit,
+       and the summer's total conductance stays the same.
+     - Rows ``summing_pole`` and ``direct_dac_compliance``.
+   * - R18
+     - Found by the model. With the first-cut coefficients the loop as built peaks at 3.7 to 4.8 dB, above
+       the 3.5 dB row, at every corner.
+     - serious
+     - Coefficients solved again for the loop as built, each corner keeping its measured deviation of
+       the summer weights, for a nominal peak of 1.42 (k0 0.39158, c1 0.67231, c2 0.18108). The summer,
+       the ladder's CM replica and the direct DAC units carry the set.
+     - Row ``ntf_peak`` at every corner; ``doc/runs/coefficients.log``.
+   * - R19
+     - Found by the model. The comparator offsets of one mismatch sample (up to 15 mV, a fifth of the
+       threshold spacing at the summing node) cost 4.6 to 5.8 dB of SNDR, far over the 0.5 dB that the
+       plan allowed for them.
+     - serious
+     - The comparator is mended for offset, within the loop-delay, threshold and decision rows.
+     - Row ``sndr`` at every corner, project row ``comparator_offset``.
+   * - R20
+     - Found by the model's block runs. Integrator2 in the open-loop trim replica has no DC path, and
+       through the shared input pins the summer fed its output back into integrator1's input, which read
+       as a DC gain of 3 below 100 kHz.
+     - minor, bench only
+     - The model's integrator run takes the trim code as ``dc_code`` does, then feeds the summer from its
+       own 25 Ohm and holds integrator2 with 100 MOhm. The trim search itself (1 to 40 MHz) is not
+       affected.
+     - ``model`` and ``agreement`` print the integrator fit's error at every corner.

@@ -54,3 +54,11 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **startup lost its reference current** when R_ref moved to the generator-width resistor, because the bench read the body current at @r.xbias.xr1.rbody and the resistor now sits one level down inside the kit's width subcircuit. The bench reads @r.xbias.xr1.x0.rbody.
 - **Latch-up rule in the middle of the DAC sink array.** Magic flagged N diffusion more than 15 um from a tap. A substrate tap line runs between the two sink columns, joined on local interconnect under the vbn mesh.
 - **CMFB capacitors of 11 um did not fit where the 5 um ones sat.** They ran into the avdd riser and the straps to the DAC array, and broke MIM spacing rules. The caps moved to the gap between the upper tap rows over bare substrate, the avdd riser moved to metal2, and the channel to the DAC array widened by 1.5 um.
+
+## Behavioural model and loop coefficients
+- **The trim replica read integrator1's DC gain as 3.** Integrator2 in the open-loop replica has no DC path, so x2 carried the whole DC gain of opamp2, and through the shared 25 Ohm input pins the summer fed it back into integrator1's input below 100 kHz. The trim search only looks at 1 to 40 MHz and is not affected. The model's integrator run chooses the trim code the same way, then feeds the summer from the source through its own 25 Ohm, with 100 MOhm across integrator2.
+- **With the kit's mismatch on, the replica's integrators sat at a rail and one run died.** opamp2's offset drove the open-loop x2 to a rail (x2/x1 flat at 0.08), and at ss_hot the sample failed BSIM's parameter check (Pclm negative in a bias device). The integrators and the timing run are simulated without mismatch. The DAC units and the comparators carry the model's mismatch sample.
+- **The model's loop was dead (SNDR 19 dB).** The integrator fit returned its gain short by the frequency scale of 2 pi 10 MHz. The fit now evaluates the zeros, poles and gain that it returns against the measured response, and fails above a log error of 0.05.
+- **The timing run saw no DAC step.** The retimes start in whatever state the operating point leaves, and with mismatch a unit started on the side that it was to step to. The clock now starts high and its first falling edge sets every retime before the step.
+- **The realised NTF peaked at 3.7 to 4.8 dB with the first-cut coefficients** (model at every corner), above the 3.5 dB row, because the op-amps' lags and the summing node and preamp poles add to the loop delay. The coefficients were solved again for the loop as built (`python3 -m model.solve`, doc/runs/coefficients.log), with each corner keeping its measured deviation of the summer weights. A set solved for a nominal peak of 1.45 left 0.03 dB of margin at ss_cold and ff_cold. The circuit takes the set for 1.42 (k0 0.39158, c1 0.67231, c2 0.18108), which the model puts at 2.80 to 3.36 dB on the changed circuit, at a cost of about 1.2 dB of SNDR. The summer's resistors, the ladder's CM replica and the direct DAC units (W = 21.96) carry it.
+- **The comparator offsets cost 4.6 to 5.8 dB of SNDR.** The model's mismatch sample has offsets of up to 15 mV, a fifth of the 72 mV threshold spacing at the summing node. With ideal thresholds the model gives 65.0 to 67.8 dB.
