@@ -16,6 +16,8 @@ C {devices/iopin.sym} -400 -520 0 0 {name=p8 lab=vbn}
 C {devices/iopin.sym} -400 -560 0 0 {name=p9 lab=vbnc}
 C {devices/iopin.sym} -400 -600 0 0 {name=p10 lab=avss}
 T {SUMMING RESISTORS} 0 -120 0 0 0.4 0.4 {}
+T {k0 0.39158, c1 0.67231, c2 0.18108: python3 -m model.solve, nominal peak 1.42 (doc/runs/coefficients.log).
+Each length is 324.8 Ohm/um plus 381 Ohm of heads, and the node keeps its total conductance.} 0 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RUP
 W=1
 L=14.614
