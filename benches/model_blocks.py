@@ -240,7 +240,8 @@ def figures(raw, mismatch):
     x1 = complex_column(raw["input"], 1)
     x2 = complex_column(raw["input"], 3)
     u = complex_column(raw["input"], 5)
-    h1, h2 = x1 / u, x2 / x1
+    # x2 over x1 from the DAC run, where the input does not reach x2 through the summer
+    h1, h2 = x1 / u, complex_column(raw["dac"], 3) / complex_column(raw["dac"], 1)
     for name, response in (("int1", h1), ("int2", h2)):
         zeros, poles, gain, error = fit_integrator(frequency, response)
         flat[f"{name}_gain"] = gain

@@ -38,9 +38,18 @@ Vx1n x1n 0 0.55
 Vx2p x2p 0 0.55
 Vx2n x2n 0 0.55
 
-* DIRECT DAC AT MID CODE, 3.5 units of 1.098 I_u per side
-Fdp sump 0 Vsense 0.54894
-Fdn sumn 0 Vsense 0.54894
+* DIRECT DAC
+* The seven units load the node with their cascode drains. Four steer to the p side and three to the
+* n side, the nearest the seven come to balance.
+Vhigh high 0 {vdd}
+Vlow low 0 0
+Xd0 sump sumn high low vbn vbnc 0 dac_cell_direct
+Xd1 sump sumn high low vbn vbnc 0 dac_cell_direct
+Xd2 sump sumn high low vbn vbnc 0 dac_cell_direct
+Xd3 sump sumn high low vbn vbnc 0 dac_cell_direct
+Xd4 sump sumn low high vbn vbnc 0 dac_cell_direct
+Xd5 sump sumn low high vbn vbnc 0 dac_cell_direct
+Xd6 sump sumn low high vbn vbnc 0 dac_cell_direct
 
 * DUT
 Xsum inp inn x1p x1n x2p x2n sump sumn vbn vbnc avss summer

@@ -31,17 +31,17 @@ Vcmo vcmo 0 0.55
 * INPUTS
 * The node difference ramps 18 mV across each ideal threshold over 12 periods and jumps between them.
 Vip ip 0 pwl(
-+ 0.000n {vcm-0.288966} 114.375n {vcm-0.288966} 116.375n {vcm-0.264277} 489.375n {vcm-0.243116}
-+ 491.375n {vcm-0.179712} 864.375n {vcm-0.158550} 866.375n {vcm-0.095146} 1239.375n {vcm-0.073985}
-+ 1241.375n {vcm-0.010581} 1614.375n {vcm+0.010581} 1616.375n {vcm+0.073985} 1989.375n {vcm+0.095146}
-+ 1991.375n {vcm+0.158550} 2364.375n {vcm+0.179712} 2366.375n {vcm+0.243116} 2739.375n {vcm+0.264277}
-+ 2801.875n {vcm+0.288966})
++ 0.000n {vcm-0.281717} 114.375n {vcm-0.281717} 116.375n {vcm-0.257647} 489.375n {vcm-0.237017}
++ 491.375n {vcm-0.175204} 864.375n {vcm-0.154573} 866.375n {vcm-0.092759} 1239.375n {vcm-0.072129}
++ 1241.375n {vcm-0.010316} 1614.375n {vcm+0.010316} 1616.375n {vcm+0.072129} 1989.375n {vcm+0.092759}
++ 1991.375n {vcm+0.154573} 2364.375n {vcm+0.175204} 2366.375n {vcm+0.237017} 2739.375n {vcm+0.257647}
++ 2801.875n {vcm+0.281717})
 Vin in 0 pwl(
-+ 0.000n {vcm+0.288966} 114.375n {vcm+0.288966} 116.375n {vcm+0.264277} 489.375n {vcm+0.243116}
-+ 491.375n {vcm+0.179712} 864.375n {vcm+0.158550} 866.375n {vcm+0.095146} 1239.375n {vcm+0.073985}
-+ 1241.375n {vcm+0.010581} 1614.375n {vcm-0.010581} 1616.375n {vcm-0.073985} 1989.375n {vcm-0.095146}
-+ 1991.375n {vcm-0.158550} 2364.375n {vcm-0.179712} 2366.375n {vcm-0.243116} 2739.375n {vcm-0.264277}
-+ 2801.875n {vcm-0.288966})
++ 0.000n {vcm+0.281717} 114.375n {vcm+0.281717} 116.375n {vcm+0.257647} 489.375n {vcm+0.237017}
++ 491.375n {vcm+0.175204} 864.375n {vcm+0.154573} 866.375n {vcm+0.092759} 1239.375n {vcm+0.072129}
++ 1241.375n {vcm+0.010316} 1614.375n {vcm-0.010316} 1616.375n {vcm-0.072129} 1989.375n {vcm-0.092759}
++ 1991.375n {vcm-0.154573} 2364.375n {vcm-0.175204} 2366.375n {vcm-0.237017} 2739.375n {vcm-0.257647}
++ 2801.875n {vcm-0.281717})
 Rsp ip inp 25
 Rsn in inn 25
 Vx1p x1p 0 0.55

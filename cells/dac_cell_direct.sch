@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 220 -570 0 1 {name=l3 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 220 -600 0 1 {name=l4 sig_type=std_logic lab=avss}
 T {unit sink, 1.098 times the main unit, so the direct path gives k0 = 0.39158} 140 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -600 0 0 {name=M2
-W=21.96
+W=20
 L=0.5
 nf=2
 mult=1

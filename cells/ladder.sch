@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 1240 1300 0 1 {name=l60 sig_type=std_logic lab=avss}
 T {3.25 R2s} 1310 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MRS
 L=10
-W=42.11
+W=40.44
 nf=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -238,11 +238,11 @@ C {devices/lab_pin.sym} 20 1530 0 0 {name=l61 sig_type=std_logic lab=rep}
 C {devices/lab_pin.sym} -20 1560 0 1 {name=l62 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 1590 0 0 {name=l63 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l64 sig_type=std_logic lab=avss}
-T {2.11 I_u = 13.69 I_u / 6.5,
-the summer sinks 6.84 I_u per side} 50 1600 0 0 0.25 0.25 {}
+T {2.02 I_u = 13.14 I_u / 6.5,
+the summer sinks 6.57 I_u per side} 50 1600 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1560 0 0 {name=MRC
 L=0.5
-W=42.11
+W=40.44
 nf=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -93,7 +93,7 @@ node at 2.245k per side,
 T {CM SINK} 0 720 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MSP
 L=10
-W=60
+W=54.6
 nf=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -109,11 +109,11 @@ C {devices/lab_pin.sym} 20 750 0 0 {name=l22 sig_type=std_logic lab=cmp}
 C {devices/lab_pin.sym} -20 780 0 1 {name=l23 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l24 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l25 sig_type=std_logic lab=avss}
-T {3 I_u: with 3.84 I_u of direct DAC
-the node CM sits near 0.52 V} 50 820 0 0 0.25 0.25 {}
+T {2.73 I_u: with 3.84 I_u of direct DAC
+the node CM sits at 0.52 V} 50 820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 780 0 0 {name=MCP
 L=0.5
-W=60
+W=54.6
 nf=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -129,10 +129,10 @@ C {devices/lab_pin.sym} 440 750 0 0 {name=l26 sig_type=std_logic lab=sump}
 C {devices/lab_pin.sym} 400 780 0 1 {name=l27 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 440 810 0 0 {name=l28 sig_type=std_logic lab=cmp}
 C {devices/lab_pin.sym} 440 780 0 0 {name=l29 sig_type=std_logic lab=avss}
-T {cascode, 3 units} 470 820 0 0 0.25 0.25 {}
+T {cascode, as wide as the sink} 470 820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 780 0 0 {name=MSN
 L=10
-W=60
+W=54.6
 nf=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -148,11 +148,11 @@ C {devices/lab_pin.sym} 860 750 0 0 {name=l30 sig_type=std_logic lab=cmn}
 C {devices/lab_pin.sym} 820 780 0 1 {name=l31 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 860 810 0 0 {name=l32 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 860 780 0 0 {name=l33 sig_type=std_logic lab=avss}
-T {3 I_u: with 3.84 I_u of direct DAC
-the node CM sits near 0.52 V} 890 820 0 0 0.25 0.25 {}
+T {2.73 I_u: with 3.84 I_u of direct DAC
+the node CM sits at 0.52 V} 890 820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 780 0 0 {name=MCN
 L=0.5
-W=60
+W=54.6
 nf=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -168,4 +168,4 @@ C {devices/lab_pin.sym} 1280 750 0 0 {name=l34 sig_type=std_logic lab=sumn}
 C {devices/lab_pin.sym} 1240 780 0 1 {name=l35 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 1280 810 0 0 {name=l36 sig_type=std_logic lab=cmn}
 C {devices/lab_pin.sym} 1280 780 0 0 {name=l37 sig_type=std_logic lab=avss}
-T {cascode, 3 units} 1310 820 0 0 0.25 0.25 {}
+T {cascode, as wide as the sink} 1310 820 0 0 0.25 0.25 {}

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by readers who had only the requirements and the plan.
 They worked concrete cases by hand and with small behavioural loop models. A second reading of the plan
 added four cases (R1 to R4 below). The first transistor-level cut was then read as netlists and run again,
-and the changed plan (loop delay, drawn core, offset and CI time) was read once more, which added R5 to R17. R18 to R20 came from the behavioural model's runs, not from a reading. Every fix is now part of the plan. The last column names the run that
+and the changed plan (loop delay, drawn core, offset and CI time) was read once more, which added R5 to R17. R18 to R20 came from the behavioural model's runs, not from a reading, and a review of the coefficient change and the model bench, by a reader who had no part in them, added R21 to R25. Every fix is now part of the plan. The last column names the run that
 covers the case, or the part that will carry it while that part is not built; such parts stand in
 ``signoff/pending``.
 
@@ -237,3 +237,38 @@ covers the case, or the part that will carry it while that part is not built; su
        own 25 Ohm and holds integrator2 with 100 MOhm. The trim search itself (1 to 40 MHz) is not
        affected.
      - ``model`` and ``agreement`` print the integrator fit's error at every corner.
+   * - R21
+     - ``thresholds`` kept the input staircase of the first-cut summer gain. With the input-to-node gain
+       now 0.4379 the last ramp started above the outer comparators' trip, so they tripped on the jump and
+       the row read 0.437 LSB at ff_hot (0.064 LSB with the old cells).
+     - serious
+     - Every level of the staircase scaled by 1.35667 / 1.39158, so that the ramps straddle the ideal
+       thresholds again.
+     - Row ``thresholds`` at ss_cold, ss_hot and ff_hot.
+   * - R22
+     - The larger direct DAC current pulled the summing node's CM down by 5 mV, which took the
+       comparator margin at ff_hot with a 0.65 V input CM from -17.8 to -23.5 mV.
+     - minor
+     - The summer's CM sinks are 2.73 I_u (W = 54.6) and the ladder replica's sink 2.02 I_u, which brings
+       the node back to 0.523 V. The comparator margin at ff_hot, 0.65 V, is -17.8 mV as before, and the
+       headroom row holds at ss_cold only.
+     - ``headroom`` at ss_cold (row) and at ff_hot (run of 2026-12-21, in ``signoff/pending``).
+   * - R23
+     - ``summer_check`` stood in F sources for the direct DAC, so the cascode drains on the summing node
+       were missing and the pole read 0.24 ns short (0.549 against 0.785 ns at ss_cold).
+     - minor
+     - ``summer_check`` loads the node with the seven direct DAC units, four steered to each side and three
+       to the other. The direct unit's cascode went back to W = 20, since only the sink sets the current.
+     - Row ``summing_pole`` at every corner.
+   * - R24
+     - The model's integrator2 was fitted to x2/x1 of the input run, where the input reaches x2 through
+       the summer, 9 % high at 36 MHz.
+     - minor
+     - x2/x1 is taken from the DAC run, where the input is quiet.
+     - ``model`` prints each fit's error at every corner.
+   * - R25
+     - ``python3 -m model.solve`` took the first-cut set as the circuit's by default, so run on blocks of
+       the changed circuit it gave another set with no warning.
+     - minor
+     - ``--built`` is required.
+     - Unit test of the command.

@@ -185,8 +185,8 @@ def main(argv=None):
     parser.add_argument("--eld", type=float, default=ELD_T, help="extra DAC delay of the late case, in periods")
     parser.add_argument("--w1t", type=float, default=1.0, help="design unity-gain frequency of integrator 1 times T")
     parser.add_argument("--w2t", type=float, default=1.0, help="design unity-gain frequency of integrator 2 times T")
-    parser.add_argument("--built", type=float, nargs=3, metavar=("K0", "C1", "C2"),
-                        default=(IDEAL_K0, IDEAL_C1, IDEAL_C2), help="the set that the measured circuit realises")
+    parser.add_argument("--built", type=float, nargs=3, metavar=("K0", "C1", "C2"), required=True,
+                        help="the set that the measured circuit realises")
     args = parser.parse_args(argv)
 
     if args.corners:

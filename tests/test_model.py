@@ -347,7 +347,8 @@ def test_solver_lowers_the_worst_peak_and_keeps_b():
 
 
 def test_solver_command_prints_the_set_and_each_corner():
-    result = subprocess.run([sys.executable, "-m", "model.solve", str(CASE)], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "model.solve", str(CASE), "--built", "0.35667", "0.76896", "0.22248"],
+                            cwd=ROOT,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
