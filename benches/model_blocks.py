@@ -137,6 +137,13 @@ def fit_integrator(frequency, response, band=FIT_BAND):
         zeros = [-scale / inverse_zero]
         k *= inverse_zero / scale
 
+    # A pole that ran off far above the band is a unity factor there: drop it, keeping the gain below it.
+    far = 1e3 * 2 * np.pi * band[1]
+    for pole in [pole for pole in poles if np.isreal(pole) and abs(pole) > far]:
+        poles.remove(pole)
+        k /= -float(np.real(pole))
+    poles = [complex(pole) if np.iscomplex(pole) else float(np.real(pole)) for pole in poles]
+
     # the zeros, poles and gain as the model reads them, against the measurement
     _, check = scipy.signal.freqs_zpk(zeros, poles, k, 2 * np.pi * frequency[keep])
     error = np.max(np.abs(np.log(check / measured)))
