@@ -1,6 +1,6 @@
 # libctdeltasigma
 
-libctdeltasigma is a continuous-time delta-sigma modulator for SKY130, built as the phase-current ADC of an automotive motor-control chip. It is a second-order loop with a 3-bit flash quantizer, clocked at 32 MS/s for a 250 kHz band (oversampling ratio 64), with a full scale of 1.6 V peak-to-peak differential. It runs from -40 to 125 C on a 1.62 to 1.98 V supply. Every analog block is transistors, and the data-weighted averaging (DWA) logic runs in the loop as RTL through ngspice's d_cosim. This release holds every corner and the mismatch runs, measures the loop delay at the comparator latches, and draws the first integrator with its main DAC (the core integrator1_dac) in Magic. Every bench that holds the core simulates its extracted netlist.
+libctdeltasigma is a continuous-time delta-sigma modulator for SKY130, built as the phase-current ADC of an automotive motor-control chip. It is a second-order loop with a 3-bit flash quantizer, clocked at 32 MS/s for a 250 kHz band (oversampling ratio 64), with a full scale of 1.6 V peak-to-peak differential. It runs from -40 to 125 C on a 1.62 to 1.98 V supply. Every analog block is transistors, and the data-weighted averaging (DWA) logic runs in the loop as RTL through ngspice's d_cosim. This release adds a behavioural model in Python that takes its block figures from simulations at each corner and measures the SNDR, the loop's realised noise transfer function and its DC agreement with the transistors, loop coefficients solved again for the loop as built, the DWA logic through its testbenches and the stock OpenROAD flow, and a datasheet (`doc/datasheet.md`). The first integrator with its main DAC (the core integrator1_dac) is drawn in Magic, and every bench that holds the core simulates its extracted netlist.
 
 ## Block diagram
 
@@ -81,9 +81,9 @@ The tests, which `.ci/run` calls:
 
 `make test` runs the unit tests (pytest) and then `signoff run` on every configuration in `signoff/`: `ctdsm.toml` (kind models, the whole modulator, with the core extracted) and `integrator1_dac.toml` (kind analog, DRC, LVS and extraction of the core with its own rows). `signoff` is the project's sign-off command and must be installed. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Runs too long for CI are make targets whose logs go to `doc/runs/`: `make crossed` (the crossed corners of `doc/corners.md`) and `make dwa-short-delay` (dc_code at ff_cold with the DWA outputs 0.3 ns after the clock edge). `make layout` draws the core into build/layout, and `make layout-png` renders `doc/integrator1_dac.png` from it.
+Runs too long for CI are make targets whose logs go to `doc/runs/`: `make crossed` (the crossed corners of `doc/corners.md`) and `make dwa-short-delay` (dc_code at ff_cold with the DWA outputs 0.689 ns after the clock edge, the routed logic's shortest path at the fast corner) and `make dwa-flow` (the DWA's flow on its own). `make layout` draws the core into build/layout, and `make layout-png` renders `doc/integrator1_dac.png` from it.
 
-The project also needs ngspice with d_cosim and Verilator (for `make dwa`), xschem and Magic with the SKY130 PDK under `PDK_ROOT`, Python 3 with numpy and pytest, the KLayout Python module (for the picture), and make and a C++ compiler.
+The project also needs ngspice with d_cosim and Verilator (for `make dwa`), xschem and Magic with the SKY130 PDK under `PDK_ROOT`, Icarus Verilog and OpenROAD-flow-scripts under `FLOW_HOME` (for the DWA benches), Python 3 with numpy, scipy, matplotlib, pytest and pydsm (the Python port of the Delta-Sigma Toolbox, which builds against libopenblas-dev and serves one test of the model), the KLayout Python module (for the layout picture), and make and a C++ compiler.
 
 ## Layout of the repository
 
@@ -93,10 +93,12 @@ The project also needs ngspice with d_cosim and Verilator (for `make dwa`), xsch
 | spice/ | hand-written SPICE levels above the cells: `integrator1_dac` (the drawn core) up to `ctdsm` |
 | layout/ | Magic script of the drawn core and its picture script |
 | rtl/ | `dwa.sv`, built for d_cosim by `make dwa` |
+| model/ | behavioural model of the loop and the coefficient solver (`python3 -m model.solve`) |
+| flow/ | the DWA's OpenROAD flow script, its configuration and SDC |
 | benches/ | ngspice testbenches and their measurement scripts |
 | signoff/ | sign-off configurations, the locked limits, the crossed corners and the pending list |
 | tests/ | unit tests of the project's measurement code, and planted faults |
-| doc/ | design review, design failures, crossed corners, recorded runs |
+| doc/ | datasheet and its plot scripts, design review, design failures, crossed corners, recorded runs |
 
 ## Ports of ctdsm
 
@@ -110,4 +112,4 @@ The project also needs ngspice with d_cosim and Verilator (for `make dwa`), xsch
 | rst_n | input | holds the DWA pointer at 0 while low |
 | trim0, trim1, trim2 | input | static trim code on dvdd levels, trim0 the LSB |
 | dout0 to dout6 | output | thermometer code, valid 1 ns after the falling clock edge |
-| dwa_delay | parameter | DWA clock-to-output delay in simulation, 3 ns by default |
+| dwa_delay | parameter | DWA output delay in simulation, 7.28 ns by default (the routed logic's slowest path at the slow corner) |
