@@ -62,3 +62,5 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **The timing run saw no DAC step.** The retimes start in whatever state the operating point leaves, and with mismatch a unit started on the side that it was to step to. The clock now starts high and its first falling edge sets every retime before the step.
 - **The realised NTF peaked at 3.7 to 4.8 dB with the first-cut coefficients** (model at every corner), above the 3.5 dB row, because the op-amps' lags and the summing node and preamp poles add to the loop delay. The coefficients were solved again for the loop as built (`python3 -m model.solve`, doc/runs/coefficients.log), with each corner keeping its measured deviation of the summer weights. A set solved for a nominal peak of 1.45 left 0.03 dB of margin at ss_cold and ff_cold. The circuit takes the set for 1.42 (k0 0.39158, c1 0.67231, c2 0.18108), which the model puts at 2.80 to 3.36 dB on the changed circuit, at a cost of about 1.2 dB of SNDR. The summer's resistors, the ladder's CM replica and the direct DAC units (W = 21.96) carry it.
 - **The comparator offsets cost 4.6 to 5.8 dB of SNDR.** The model's mismatch sample has offsets of up to 15 mV, a fifth of the 72 mV threshold spacing at the summing node. With ideal thresholds the model gives 65.0 to 67.8 dB.
+- **The model's loop was unstable at ss_cold once integrator2 was fitted from the DAC run.** That response has one real pole above the band, and the fit's second pole ran off to 3e30 rad/s with a gain to match, which no discretisation survives. A fitted pole more than a thousand times above the band is now dropped into the gain.
+- **agreement compared trim codes 3 and 2 at tt.** The trim search starts from a run at the default code 3, and the bench had already set the loop's code before the model's integrator run. The model's blocks now start from the defaults, and they run before the loop, so that a mismatch of codes stops the bench before its 9-minute transient.
