@@ -20,43 +20,23 @@ The loop filter is feed-forward. The input is fed forward to the summing node, s
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME, on 2026-12-21 (36 minutes on 8 cores), except where the run column says otherwise. "Extracted" means that the bench holds the drawn core as its extracted netlist, with the other blocks as schematics. signoff's own table labels every row of `ctdsm.toml` "on the schematic"; the cell list of each run (`build/signoff/ctdsm/spec/BENCH/*/cells.spice`) shows the core there as extracted by Magic.
+The datasheet (`doc/datasheet.md`) lists every row with its minimum, typical and maximum over the corners, and its curves. The main figures are below, all from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-21. "Model" rows come from the behavioural model, whose block figures the model bench simulates at the same corner in the same run; "extracted" means that the bench holds the drawn core integrator1_dac as its extracted netlist. signoff's own table labels every row of `ctdsm.toml` "on the schematic"; the cell list of each run (`build/signoff/ctdsm/spec/BENCH/*/cells.spice`) shows the core there as extracted by Magic.
 
-| Row | Limit | Figure | From | Run |
-|---|---|---|---|---|
-| dc_code: mean code error at -6 dBFS, every corner | at most 1 % | 0.07 to 0.21 % | extracted | CI |
-| transfer: mean code error at -0.6, 0 and 0.6 V, tt | at most 1 % | 0.07 to 0.14 % | extracted | CI |
-| power: avdd power at -6 dBFS, tt | at most 11 mW | 2.30 mW (1.70 to 3.13 mW over the corners) | extracted | CI |
-| pm1: opamp1 phase margin in its integrator | at least 55 deg | 66.2 to 79.5 deg | extracted | CI |
-| ugf1: opamp1 unity-gain frequency in its integrator | at least 48 MHz | 55.1 to 129.5 MHz | extracted | CI |
-| cm_pm1: opamp1 common-mode loop phase margin | at least 45 deg | 49.8 to 59.1 deg | extracted | CI |
-| dac_sigma: main DAC unit mismatch sigma, 30 seeds at tt | at most 0.5 % | 0.278 % | extracted | CI |
-| offset: input-referred offset from mismatch, 3 sigma of 30 seeds at tt | at most 8 mV | 6.40 mV | extracted | CI |
-| direct_delay: direct DAC path at the latch inputs | at most 0.57 T | 0.537 to 0.564 T (main path 0.58 to 0.67 T, printed) | extracted | CI |
-| trim_residue: replica integrator UGF against fs/2pi after trim | within 6 % | -4.9 to 3.5 % (codes 0 to 6) | extracted | CI |
-| dwa_in_ngspice, retime_capture: failures | 0 | 0 | extracted | CI |
-| retime_delay: clock edge to the switch crossing | at most 0.5 ns | 0.13 to 0.24 ns | extracted | CI |
-| dac_settle: DAC current within 1 % after the falling edge | at most 0.5 ns | 0.22 to 0.43 ns | extracted | CI |
-| opamp1_out_cm, opamp1_out_diff: loop bench operating point | 0.45 to 0.65 V, within 20 mV | 0.527 to 0.539 V, below 1e-7 mV | extracted | CI |
-| pm2: opamp2 phase margin in its integrator | at least 45 deg | 58.5 to 73.0 deg | schematic | CI |
-| cm_pm2: opamp2 common-mode loop phase margin | at least 45 deg | 54.4 to 58.8 deg | schematic | CI |
-| vtoi_pm: V-to-I loop phase margin | at least 45 deg | 65.1 to 73.9 deg | schematic | CI |
-| startup: reference current settled after avdd ramps of 1 us and 10 ms | at most 5 us | 0.52 to 2.86 us | schematic | CI |
-| startup_final: reference current error after start-up | at most 3 % | 0.04 to 0.09 % | schematic | CI |
-| headroom: smallest saturation margin at ss_cold, input CM 0.65 and 0.75 V | at least 50 mV | 84.7 mV | schematic | CI |
-| thresholds: comparator threshold error at ss_cold, ss_hot and ff_hot | at most 0.1 LSB | 0.022 to 0.064 LSB | schematic | CI |
-| ladder_cm: ladder CM against the summing node | at most 15 mV | 1.6 to 2.4 mV | schematic | CI |
-| decision: comparator decision at 1 mV | at most 2 ns | 0.68 to 1.67 ns | schematic | CI |
-| summing_pole: summing-node time constant | at most 1 ns | 0.42 to 0.68 ns | schematic | CI |
-| clock_duty: buffered retime clock | 48 to 52 % | 49.83 to 50.00 % | schematic | CI |
-| main and direct DAC compliance | at most 0.40 and 0.30 V | 0.18 to 0.27 V | schematic | CI |
-| comparator_offset: middle comparator, sigma of 30 seeds at tt (a budget of the plan, not met) | at most 5 mV | 8.73 mV | schematic | CI |
-| dc_code at ff_cold with a 0.3 ns DWA delay | at most 1 % | 0.07 % | extracted | `make dwa-short-delay`, `doc/runs/dwa_short_delay.log` |
-| sndr, eld_loss, ntf_peak, agreement (model rows), DWA logic rows | see the specification | not built yet | none | none |
+| Row | Limit | Figure over the five corners | From |
+|---|---|---|---|
+| sndr: -6 dBFS, worst of five tones in 45 to 55 kHz, after trim | at least 64 dB | 60.1 to 63.4 dB (tt 62.5), not met | model |
+| eld_loss: SNDR loss with both DACs 0.1 T later | at most 3 dB | 0.01 to 0.19 dB | model |
+| ntf_peak: realised NTF peak of the loop as built | at most 3.5 dB | 2.81 to 3.35 dB | model |
+| dr, peak_sndr (stretch, tt) | at least 72 and 68 dB | 80.5 and 69.5 dB | model |
+| agreement: model against transistors, mean code at -6 dBFS | at most 0.5 % | 0.05 to 0.21 % | model and extracted |
+| dc_code: mean code error at -6 dBFS | at most 1 % | 0.07 to 0.21 % | extracted |
+| transfer: mean code error at -0.6, 0 and 0.6 V, tt | at most 1 % | 0.07 to 0.14 % | extracted |
+| power: avdd power at -6 dBFS, tt | at most 11 mW | 2.30 mW | extracted |
+| pm1, ugf1: opamp1 in its integrator load | at least 55 deg, 48 MHz | 66.1 to 79.5 deg, 55.4 to 130 MHz | extracted |
+| dwa_tb, dwa_reset: failures, checked cycles, unknown outputs | 0, at least 10000, 0 | 0, 12000, 0 | logic |
+| dwa_flow: route violations; setup and hold slack, slow and fast, 5 % derate | 0; at least 0 ns | 0; 4.85 and 1.27 ns slow, 10.07 and 0.42 ns fast | logic |
 
-The drawn core covers 22,737 um² (budget 30,000 um²) with 1,804 fF of extracted wiring capacitance, and it passes Magic's full DRC, the kit's KLayout deck and LVS (same CI run). The mean-code error is resolved to 0.071 % of full scale, one step of the 200-cycle mean. The slowest loop transient is dc_code at ff_cold, 3.59 CPU-s a period; at ss_cold it takes 2.35. The crossed corners are in `doc/corners.md`.
-
-Rows not met yet, and every part not built yet, are listed in `signoff/pending`, which CI prints. The core's own configuration (`signoff/integrator1_dac.toml`) ends SIGNOFF OPEN, because kind analog judges a row only when every cell of its bench is laid out, and the benches load the core with the schematic bias, integrator2 and summer. Its rows are met on the extracted core, as the table shows.
+The model's own path delays agree with the transistor bench loop_delay within 0.012 T at every corner (datasheet). The SNDR row is missed because the comparator offsets of the model's mismatch sample (up to 15 mV against a 72 mV threshold spacing) cost 4.6 to 5.8 dB; with ideal thresholds the model gives 65.0 to 67.8 dB. It stands in `signoff/pending` with the other open items, which CI prints. The slowest loop transient took 4.10 CPU-s a period (dc_code at ff_cold) and the slowest model run 308 CPU-s for one corner, block simulations included, both under the load of the whole CI run.
 
 ## The drawn core
 
@@ -68,6 +48,8 @@ integrator1_dac holds opamp1, the R1 pair, the four C1 banks, the CM source, and
 - The op-amp outputs (aop, aon) and the integrator output net (outp, outn) are separate pins, joined at the level above, so that opamp1_loop breaks the loop on the extracted netlist as on the schematic. The virtual grounds (vgp, vgn) are pins too, for the benches' DC paths.
 
 ![integrator1_dac](doc/integrator1_dac.png)
+
+The core covers 22,737 um² (budget 30,000 um²) with 1,804 fF of extracted wiring capacitance, and it passes Magic's full DRC, the kit's KLayout deck and LVS. Its own configuration (`signoff/integrator1_dac.toml`) ends SIGNOFF OPEN, because kind analog judges a row only when every cell of its bench is laid out, and the benches load the core with the schematic bias, integrator2 and summer. Its rows are met on the extracted core in `ctdsm.toml`.
 
 ## Commands
 
