@@ -36,7 +36,7 @@ The datasheet (`doc/datasheet.md`) lists every row with its minimum, typical and
 | dwa_tb, dwa_reset: failures, checked cycles, unknown outputs | 0, at least 10000, 0 | 0, 12000, 0 | logic |
 | dwa_flow: route violations; setup and hold slack, slow and fast, 5 % derate | 0; at least 0 ns | 0; 4.85 and 1.27 ns slow, 10.07 and 0.42 ns fast | logic |
 
-The model's own path delays agree with the transistor bench loop_delay within 0.012 T at every corner (datasheet). The SNDR row is missed because the comparator offsets of the model's mismatch sample (up to 15 mV against a 72 mV threshold spacing) cost 4.6 to 5.8 dB; with ideal thresholds the model gives 65.0 to 67.8 dB. It stands in `signoff/pending` with the other open items, which CI prints. The slowest loop transient took 4.10 CPU-s a period (dc_code at ff_cold) and the slowest model run 308 CPU-s for one corner, block simulations included, both under the load of the whole CI run.
+The model's own path delays agree with the transistor bench loop_delay within 0.014 T (direct path) and 0.002 T (main path) at every corner (datasheet). The SNDR row is missed because the comparator offsets of the model's mismatch sample (up to 15 mV against a 72 mV threshold spacing) cost 4.6 to 5.8 dB; with ideal thresholds the model gives 65.0 to 67.8 dB. It stands in `signoff/pending` with the other open items, which CI prints. The slowest loop transient took 4.10 CPU-s a period (dc_code at ff_cold) and the slowest model run 308 CPU-s for one corner, block simulations included, both under the load of the whole CI run.
 
 ## The drawn core
 
