@@ -20,7 +20,7 @@ The loop filter is feed-forward. The input is fed forward to the summing node, s
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) lists every row with its minimum, typical and maximum over the corners, and its curves. The main figures are below, all from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-21. "Model" rows come from the behavioural model, whose block figures the model bench simulates at the same corner in the same run; "extracted" means that the bench holds the drawn core integrator1_dac as its extracted netlist. signoff's own table labels every row of `ctdsm.toml` "on the schematic"; the cell list of each run (`build/signoff/ctdsm/spec/BENCH/*/cells.spice`) shows the core there as extracted by Magic.
+The datasheet (`doc/datasheet.md`) lists every row with its minimum, typical and maximum over the corners, and its curves. The main figures are below, all from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-21 (90 minutes on 8 cores shared with other simulations). That run ended SIGNOFF FAIL, on two items mended or listed since: thresholds at ss_cold ran past its 10-minute limit, and the planted summer fault stopped the model bench instead of failing its row. "Model" rows come from the behavioural model, whose block figures the model bench simulates at the same corner in the same run; "extracted" means that the bench holds the drawn core integrator1_dac as its extracted netlist. signoff's own table labels every row of `ctdsm.toml` "on the schematic"; the cell list of each run (`build/signoff/ctdsm/spec/BENCH/*/cells.spice`) shows the core there as extracted by Magic.
 
 | Row | Limit | Figure over the five corners | From |
 |---|---|---|---|

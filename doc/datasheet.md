@@ -51,6 +51,8 @@ The trim code sets both integrators' capacitors to C = C_nom (0.70 + 0.10 code).
 
 Every row of the specification and of the project, over the five locked corners (tt at 1.8 V and 27 C; ss at 1.62 V with high resistors and capacitors, at -40 and 125 C; ff at 1.98 V with low resistors and capacitors, at -40 and 125 C). "Model" rows come from the behavioural model, whose block figures are simulated at the same corner in the same run. "Extracted" means that the bench holds the drawn core integrator1_dac as its extracted netlist, with the other blocks as schematics.
 
+The run named below is `.ci/run` on a clean clone on 2026-12-21; its values file is `doc/runs/values_ci.csv`.
+
 <!-- results table: written by doc/datasheet_table.py, do not edit by hand -->
 | Row | Limit | Min | Typ (tt) | Max | Unit | From | Run |
 |---|---|---|---|---|---|---|---|
