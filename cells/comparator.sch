@@ -135,7 +135,10 @@ C {devices/lab_pin.sym} 20 260 0 0 {name=l24 sig_type=std_logic lab=ts}
 T {lvt, weak inversion, own well. These gates
 load the summing node, whose pole counts in
 the loop delay, so L is short. W*L = 13 um2
-gives 3 mV of Vt mismatch.} 50 300 0 0 0.25 0.25 {}
+gives 3 mV of Vt mismatch per device, so the
+four set about 6 mV of the input offset. Each
+2 um more W costs about 0.0012 T of direct
+delay at ss_hot.} 50 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 260 0 0 {name=M2
 L=0.5
 W=26
@@ -215,7 +218,7 @@ mult=1}
 C {devices/lab_pin.sym} 420 490 0 0 {name=l40 sig_type=std_logic lab=oy}
 C {devices/lab_pin.sym} 420 550 0 0 {name=l41 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 400 520 0 1 {name=l42 sig_type=std_logic lab=avss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 520 0 0 {name=CNX model=cap_mim_m3_1 W=1.75 L=1.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 520 0 0 {name=CNX model=cap_mim_m3_1 W=1.55 L=1.55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 490 0 0 {name=l43 sig_type=std_logic lab=ox}
 C {devices/lab_pin.sym} 840 550 0 0 {name=l44 sig_type=std_logic lab=ckb}
 T {ckb falls as the latch tail turns on, so
@@ -223,14 +226,16 @@ these cancel the common-mode charge that the
 tail pushes into ox and oy through M5 and M6.
 Without them the kick reaches the shared
 summing node and moves the outer thresholds
-by up to half an LSB at ff_hot.} 890 560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 520 0 0 {name=CNY model=cap_mim_m3_1 W=1.75 L=1.75 MF=1 spiceprefix=X}
+by up to half an LSB at ff_hot. 1.55 um is
+the smallest side that holds ff_hot at
+0.064 LSB, because each fF adds preamp lag.} 890 560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 520 0 0 {name=CNY model=cap_mim_m3_1 W=1.55 L=1.55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 490 0 0 {name=l45 sig_type=std_logic lab=oy}
 C {devices/lab_pin.sym} 1260 550 0 0 {name=l46 sig_type=std_logic lab=ckb}
 T {STRONGARM, TAIL ON WHILE CKB IS LOW} 0 720 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MT
 L=0.15
-W=4
+W=8
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -246,8 +251,9 @@ C {devices/lab_pin.sym} 20 750 0 0 {name=l47 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} -20 780 0 1 {name=l48 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l49 sig_type=std_logic lab=tl}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l50 sig_type=std_logic lab=avdd}
-T {clocked tail} 50 820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 780 0 0 {name=M5
+T {clocked tail, wide enough that the
+regular-Vt pair decides in 2 ns at ss_cold} 50 820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 780 0 0 {name=M5
 L=0.5
 W=8
 nf=1
@@ -258,18 +264,21 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 440 750 0 0 {name=l51 sig_type=std_logic lab=tl}
 C {devices/lab_pin.sym} 400 780 0 1 {name=l52 sig_type=std_logic lab=ox}
 C {devices/lab_pin.sym} 440 810 0 0 {name=l53 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 440 780 0 0 {name=l54 sig_type=std_logic lab=tl}
-T {offset divided by the preamp gain. These
-gates are most of the preamp load, so the
-pair is narrow, and a narrow pair also kicks
-the preamp less at tail turn-on.} 470 820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 780 0 0 {name=M6
+T {Regular Vt on purpose. An lvt pair at the
+preamp's 0.31 V CM has about 1 V of overdrive,
+so the first latch phase had a gain near 1 and
+the mismatch of M7 and M8 reached the input
+undivided. Regular Vt divides it by four and
+matches twice as well. These gates are most
+of the preamp load, so the pair stays narrow.} 470 820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 780 0 0 {name=M6
 L=0.5
 W=8
 nf=1
@@ -280,7 +289,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 860 750 0 0 {name=l55 sig_type=std_logic lab=tl}

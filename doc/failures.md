@@ -29,6 +29,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Preamp pair with 85 mV of drain-source voltage at ff_hot** under a PMOS cascode at 0.35 V input CM. The cascode was removed.
 - **1 mV decisions inverted at ff_hot.** The StrongARM tail kick on the 65 fF preamp outputs exceeded the signal. A 60 fF MIM on each output, with the loads cut to 24 kOhm and the tail raised to 3 I_u, keeps the time constant and swamps the kick.
 - **Summing-node pole of 1.03 ns at ss_hot** with W=30 inputs. Inputs of W=26 L=0.8 give 0.91 ns.
+- **Comparator offset of 8.7 mV sigma** against the plan's 5 mV. The latch's input pair was lvt, which at the preamp's 0.31 V output CM has about 1 V of overdrive, so the latch's first phase had a gain near 1 and the mismatch of its cross-coupled PMOS reached the input divided only by the preamp's gain of 1.7. The latch pair is now regular Vt, its tail W = 8 so that it still decides within 2 ns at ss_cold (1.94 ns), and the kick-cancelling MIMs are 1.55 um square. comparator_offset gave 6.38 mV sigma over its 30 samples at tt (hand run of 2026-12-21).
+- **Regular-Vt preamp pairs left the tails out of saturation.** The preamp's four lvt input devices now set most of the offset (about 3 mV of Vt mismatch each). Regular Vt would halve that, but with the summing node at 0.47 to 0.56 V the tails were 52 to 65 mV short of saturation at ss_cold (headroom, hand run of 2026-12-21), so the pairs stay lvt. Larger summing-side devices load the summing node, and larger reference-side devices load the preamp outputs. Either costs direct delay, which stands at 0.569 T at ss_hot against 0.57 T.
 
 
 ## Loop delay
