@@ -109,6 +109,13 @@ def fit_integrator(frequency, response, band=FIT_BAND):
     measured = response[keep]
     scale = 2 * np.pi * 1e7
 
+    # An op-amp railed at its operating point leaves a passive path with almost no phase, which no
+    # integrator fits. It is named here instead of being left to the optimiser.
+    phase = np.degrees(np.angle(measured[0]))
+    if not -135 < phase < -45:
+        raise ValueError(f"no integration at {frequency[keep][0]:.3g} Hz: phase {phase:.1f} deg, "
+                         f"gain {abs(measured[0]):.3g}")
+
     def model(parameters, s):
         gain, leak, a, b, inverse_zero = parameters
         x = s / scale
@@ -250,7 +257,10 @@ def figures(raw, mismatch):
     # x2 over x1 from the DAC run, where the input does not reach x2 through the summer
     h1, h2 = x1 / u, complex_column(raw["dac"], 3) / complex_column(raw["dac"], 1)
     for name, response in (("int1", h1), ("int2", h2)):
-        zeros, poles, gain, error = fit_integrator(frequency, response)
+        try:
+            zeros, poles, gain, error = fit_integrator(frequency, response)
+        except ValueError as failure:
+            raise ValueError(f"{name}: {failure}") from None
         flat[f"{name}_gain"] = gain
         flat[f"{name}_zero_count"] = len(zeros)
         for index, zero in enumerate(zeros):

@@ -185,6 +185,43 @@ def test_integrator_fit_takes_a_single_pole_integrator():
     assert np.max(np.abs(zpk_response(zeros, poles, gain, INPUT_GRID[band]) / measured[band] - 1)) < 0.01
 
 
+def test_integrator_fit_recovers_known_roots():
+    # shaped as integrator2 reads at tt: a leak, a pair above the band and a right-half-plane zero
+    leak = -TWO_PI * 8e3
+    pair = TWO_PI * 300e6 * np.exp(1j * np.radians(145))
+    zero = TWO_PI * 250e6
+    gain = -TWO_PI * 5.6e6 * abs(pair) ** 2 / zero
+    measured = zpk_response([zero], [leak, pair, pair.conjugate()], gain, INPUT_GRID)
+
+    zeros, poles, fitted_gain, error = model_blocks.fit_integrator(INPUT_GRID, measured)
+    assert zeros == pytest.approx([zero], rel=0.01)
+    assert sorted(poles, key=lambda pole: (abs(pole), pole.imag)) == pytest.approx(
+        [leak, pair.conjugate(), pair], rel=0.01)
+    assert fitted_gain == pytest.approx(gain, rel=0.01)
+    assert error < 1e-3
+
+
+@pytest.mark.parametrize("leak_hz, integrates", [(100e3, True), (140e3, True), (200e3, False), (300e3, False)])
+def test_integrator_fit_needs_the_leak_below_the_band(leak_hz, integrates):
+    measured = integrator(INPUT_GRID, 5e6, leak_hz)
+    if integrates:
+        _, poles, _, _ = model_blocks.fit_integrator(INPUT_GRID, measured)
+        assert min(poles, key=abs) == pytest.approx(-TWO_PI * leak_hz, rel=0.01)
+    else:
+        with pytest.raises(ValueError, match="no integration"):
+            model_blocks.fit_integrator(INPUT_GRID, measured)
+
+
+@pytest.mark.parametrize("response", [
+    lag(INPUT_GRID, 0.44, 20e6),
+    -integrator(INPUT_GRID, **INT2),
+    integrator(INPUT_GRID, **INT2) * integrator(INPUT_GRID, 1e6, 5e3),
+], ids=["railed_op_amp", "inverted", "two_integrators"])
+def test_integrator_fit_rejects_a_response_that_does_not_integrate(response):
+    with pytest.raises(ValueError, match="no integration"):
+        model_blocks.fit_integrator(INPUT_GRID, response)
+
+
 # LAG FIT
 
 def test_lag_fit_returns_gain_and_pole():
@@ -479,6 +516,25 @@ def test_block_figures_take_a_right_half_plane_zero():
     fitted = zpk_response(blocks.int1.zeros, blocks.int1.poles, blocks.int1.gain, INPUT_GRID[band])
     measured = integrator(INPUT_GRID[band], **{**INT1, "zero_hz": -600e6})
     assert np.max(np.abs(fitted / measured - 1)) < 0.01
+
+
+def railed(raw, name):
+    """The replica with one op-amp railed: its output follows its input through the passive network."""
+    passive = lag(INPUT_GRID, 0.44, 20e6)
+    if name == "int1":
+        output = model_blocks.complex_column(raw["input"], 5) * passive
+        raw["input"][:, 1], raw["input"][:, 2] = output.real, output.imag
+    else:
+        output = model_blocks.complex_column(raw["dac"], 1) * passive
+        raw["dac"][:, 3], raw["dac"][:, 4] = output.real, output.imag
+
+
+@pytest.mark.parametrize("name", ["int1", "int2"])
+def test_block_figures_name_an_integrator_that_does_not_integrate(name):
+    raw = synthetic_raw()
+    railed(raw, name)
+    with pytest.raises(ValueError, match=f"^{name}: no integration"):
+        reduce(raw)
 
 
 # GARBLED BLOCK RESULTS
