@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all cells layout layout-png test pytest signoff transfer crossed dwa-short-delay clock clean
+.PHONY: all cells layout layout-png test pytest signoff transfer crossed dwa-short-delay offset-spread clock clean
 
 all: cells dwa layout
 
@@ -55,6 +55,20 @@ dwa-short-delay: all
 	{ echo "# Written by make dwa-short-delay on $$(date -u +%F)"; \
 	  signoff sim signoff/ctdsm.toml dc_code --corner ff_cold --at vin_dc=0.4 --at dwa_delay=0.689e-9 \
 		--out build/dwa_short_delay 2>&1; } | tee doc/runs/dwa_short_delay.log
+
+# The model's SNDR at tt and ss_hot over the 30 comparator offset samples of the last `make test`. Each
+# sample's offsets, measured at tt, take the place of the model run's own sample.
+SPEC_RUN := build/signoff/ctdsm/spec
+offset-spread:
+	@mkdir -p doc/runs
+	@echo "# Written by make offset-spread on $$(date -u +%F) from the signoff run in $(SPEC_RUN)" > doc/runs/offset_spread.log
+	@for corner in tt ss_hot; do \
+	  echo "## $$corner" >> doc/runs/offset_spread.log; \
+	  $(PYTHON) doc/offset_spread.py $(SPEC_RUN)/model/$$corner \
+	    $$(ls -v $(SPEC_RUN)/comparator_offset/tt_sample_*/run.log) >> doc/runs/offset_spread.log 2>&1 \
+	    || { cat doc/runs/offset_spread.log; exit 1; }; \
+	done
+	cat doc/runs/offset_spread.log
 
 # TESTS
 test: pytest signoff
