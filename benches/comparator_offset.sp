@@ -1,7 +1,6 @@
 comparator_offset: input-referred offset of each comparator against the real ladder, one mismatch sample a run
 .param cm_in=0.70 vref_dc=0.400 period=31.25n tedge=5n
-.param centre=0.52 th0=0 th1=0 th2=0 th3=0 th4=0 th5=0 th6=0
-.param x0=0 x1=0 x2=0 x3=0 x4=0 x5=0 x6=0
+.param centre=0.52
 
 * SUPPLIES, REFERENCE, BIAS
 vavdd avdd 0 {vdd}
@@ -23,22 +22,22 @@ xclk clk ck ckb dvdd 0 clkbuf
 cretime ck 0 80f
 
 * COMPARATORS
-* Each summing-node input is a DC pair about the ladder centre, th_k (its own taps' difference at
-* the operating point) plus the trial offset x_k.
-vsp0 sp0 0 {centre + (th0 + x0)/2}
-vsn0 sn0 0 {centre - (th0 + x0)/2}
-vsp1 sp1 0 {centre + (th1 + x1)/2}
-vsn1 sn1 0 {centre - (th1 + x1)/2}
-vsp2 sp2 0 {centre + (th2 + x2)/2}
-vsn2 sn2 0 {centre - (th2 + x2)/2}
-vsp3 sp3 0 {centre + (th3 + x3)/2}
-vsn3 sn3 0 {centre - (th3 + x3)/2}
-vsp4 sp4 0 {centre + (th4 + x4)/2}
-vsn4 sn4 0 {centre - (th4 + x4)/2}
-vsp5 sp5 0 {centre + (th5 + x5)/2}
-vsn5 sn5 0 {centre - (th5 + x5)/2}
-vsp6 sp6 0 {centre + (th6 + x6)/2}
-vsn6 sn6 0 {centre - (th6 + x6)/2}
+* Each summing-node input is a DC pair about the ladder centre. The bisection sets it to the
+* comparator's own taps' difference at the operating point plus the trial offset.
+vsp0 sp0 0 {centre}
+vsn0 sn0 0 {centre}
+vsp1 sp1 0 {centre}
+vsn1 sn1 0 {centre}
+vsp2 sp2 0 {centre}
+vsn2 sn2 0 {centre}
+vsp3 sp3 0 {centre}
+vsn3 sn3 0 {centre}
+vsp4 sp4 0 {centre}
+vsn4 sn4 0 {centre}
+vsp5 sp5 0 {centre}
+vsn5 sn5 0 {centre}
+vsp6 sp6 0 {centre}
+vsn6 sn6 0 {centre}
 xcomp0 sp0 sn0 tap0 tap6 ckb d0 d0b vbn vbnc avdd 0 comparator
 xcomp1 sp1 sn1 tap1 tap5 ckb d1 d1b vbn vbnc avdd 0 comparator
 xcomp2 sp2 sn2 tap2 tap4 ckb d2 d2b vbn vbnc avdd 0 comparator
@@ -49,28 +48,29 @@ xcomp6 sp6 sn6 tap6 tap0 ckb d6 d6b vbn vbnc avdd 0 comparator
 
 .control
 set num_threads=1
-option noinit
+* Newton iteration alone does not converge on the bias, so the operating point starts with gmin stepping.
+option noinit noopiter klu
 
 * THRESHOLDS AT THE OPERATING POINT
 op
-let centre = v(tap3)
-alterparam centre = $&centre
+setplot const
+let centre = op1.v(tap3)
+let threshold = 0*vector(7)
 let k = 0
 while k < 7
   let other = 6 - k
-  let threshold = v(tap$&k) - v(tap$&other)
-  set name = th$&k
-  alterparam $name = $&threshold
-  let threshold_mv = 1000*threshold
+  let threshold[k] = op1.v(tap$&k) - op1.v(tap$&other)
+  let threshold_mv = 1000*threshold[k]
   echo "threshold_mv_$&k = $&threshold_mv"
   let k = k + 1
 end
 
 * BISECTION
 * Each trial runs two decisions at the trial inputs and reads the second. Eleven halvings of
-* +-50 mV leave each offset within 0.05 mV. The search state lives in the constants plot, which every
-* later plot can read.
-setplot const
+* +-50 mV leave each offset within 0.05 mV. The inputs are set with alter, so the deck is parsed once.
+* The search state lives in the constants plot, which every later plot can read. The step stays at
+* 0.1 ns because a 0.5 ns step moves the offsets by up to 0.15 mV.
+save v(avdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 let low = 0*vector(7) - 0.05
 let high = 0*vector(7) + 0.05
 let trial = 0
@@ -78,12 +78,12 @@ while trial < 11
   let k = 0
   while k < 7
     let middle = (low[k] + high[k])/2
-    set name = x$&k
-    alterparam $name = $&middle
+    let positive = centre + (threshold[k] + middle)/2
+    let negative = centre - (threshold[k] + middle)/2
+    alter vsp$&k dc = positive
+    alter vsn$&k dc = negative
     let k = k + 1
   end
-  reset
-  save v(avdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
   tran 0.1n 47n
   let last = length(time) - 1
   let half = v(avdd)[last]/2
@@ -111,12 +111,12 @@ foreach side 1 -1
   let k = 0
   while k < 7
     let trial_input = offset[k] + $side*0.3e-3
-    set name = x$&k
-    alterparam $name = $&trial_input
+    let positive = centre + (threshold[k] + trial_input)/2
+    let negative = centre - (threshold[k] + trial_input)/2
+    alter vsp$&k dc = positive
+    alter vsn$&k dc = negative
     let k = k + 1
   end
-  reset
-  save v(avdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
   tran 0.1n 47n
   let last = length(time) - 1
   let half = v(avdd)[last]/2

@@ -63,6 +63,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* Newton iteration alone does not converge on the bias, so the operating point starts with gmin stepping.
+option noopiter klu
 
 * OPERATING POINT
 op

@@ -54,8 +54,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* Newton iteration alone does not converge on the bias, so the operating point starts with gmin stepping.
+option noopiter klu
 save v(clk_source) v(ckb) i(vmain_p) i(vdirect_p)
-tran 20p 22.7n 0 50p
+tran 20p 22.7n 0 200p
 wrdata model_timing.dat v(clk_source) v(ckb) i(vmain_p) i(vdirect_p)
 .endc
 .end

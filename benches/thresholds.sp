@@ -80,6 +80,7 @@ Ein vin 0 inp inn 1
 Ecm cmdiff 0 value={v(xq.tap3) - (v(sump) + v(sumn)) / 2}
 
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(dif) v(vin) v(cmdiff) v(clk) v(qs) v(avdd) i(vcdd)
+.option klu
 
 .control
 let max_error_lsb = 0
