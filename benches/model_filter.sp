@@ -16,11 +16,22 @@ rpin_inn inn sum_inn 1m
 * 10 kHz and 2 kHz, sit far below the band and below the fit's lowest frequency.
 rfb2p x2n vg2p 100meg
 rfb2n x2p vg2n 100meg
+* A DC offset across x1 times the 100 Mohm's gain of about 2,500 rails opamp2 when the summer loads
+* x1 unevenly. An inductor path of R12's size holds integrator2's DC gain near 1 and resonates with C2
+* near 190 Hz, far below the fit band.
+rdc2p x2n dc2p 40k
+ldc2p dc2p vg2p 1e6
+rdc2n x2p dc2n 40k
+ldc2n dc2n vg2n 1e6
 
 * MAIN DAC CURRENT INJECTION
 * A differential AC current into the virtual grounds stands for the main DAC; it is off in the input run.
 idacp vgp 0 dc 0 ac 0
 idacn vgn 0 dc 0 ac 0
+
+* SOLVER
+* KLU is set here rather than in the control block because the trim search resets the circuit.
+.option klu
 
 .control
 set num_threads=1
@@ -53,6 +64,8 @@ let x2 = v(x2p) - v(x2n)
 wrdata model_dac.dat real(x1) imag(x1) real(x2) imag(x2)
 
 * NOISE AT THE INTEGRATOR OUTPUT
+* ngspice has no noise analysis with KLU, so this run goes back to Sparse.
+option sparse
 alter @idacp[acmag] = 0
 alter @idacn[acmag] = 0
 alter @vinp[acmag] = 0.5
