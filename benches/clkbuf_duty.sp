@@ -37,6 +37,7 @@ Xbuf clk ck ckb dvdd 0 clkbuf
 Xq sump sumn ckb inp inn vcmo vbp vbpc vbn vbnc avdd 0 d0 d1 d2 d3 d4 d5 d6 quantizer
 
 .save v(clk) v(ck) v(ckb)
+.option klu
 .tran 10p 160n 0 50p
 .meas tran ck_rise when v(ck)='vdd/2' rise=3
 .meas tran ck_fall when v(ck)='vdd/2' fall=3

@@ -2,20 +2,34 @@ DAC cell compliance and output current at the loop's nodes
 
 * SUPPLIES AND BIAS
 vavdd avdd 0 {vdd}
+vavdd_bias avdd_bias 0 {vdd}
 vref vref 0 0.4
 vib1 ib1 0 0.9
 vib2 ib2 0 0.9
-xbias avdd 0 vref vbn vbnc vbp vbpc vcmo ib1 ib2 bias
+xbias avdd_bias 0 vref vbn vbnc vbp vbpc vcmo ib1 ib2 bias
 
 * CELLS
-* The main cell steers into VG1 and the direct cell into the summing node.
+* The main cell steers into VG1 and the direct cell into the summing node. Their bias comes from
+* sources that the control section sets to the bias cell's outputs.
+vhold_bn bn 0 0
+vhold_bnc bnc 0 0
 vmain outmain 0 0.55
 vdirect outdirect 0 0.52
 voutn outn 0 0.55
-xmain outmain outn avdd 0 vbn vbnc 0 dac_cell
-xdirect outdirect outn avdd 0 vbn vbnc 0 dac_cell_direct
+xmain outmain outn avdd 0 bn bnc 0 dac_cell
+xdirect outdirect outn avdd 0 bn bnc 0 dac_cell_direct
 
 .control
+* BIAS
+* The bias cell reaches its operating point only through gmin stepping, which a sweep repeats at every
+* point. Its outputs drive gates alone, so the sweeps run on held copies with the cell switched off.
+op
+let held_bn = v(vbn)
+let held_bnc = v(vbnc)
+alter vhold_bn dc = held_bn
+alter vhold_bnc dc = held_bnc
+alter vavdd_bias dc = 0
+
 * COMPLIANCE
 * Compliance is the output voltage at which the current has fallen 1 % below its value at the node's common mode.
 * The window figure is the current's change across the node's range at ss_cold, in %.

@@ -78,10 +78,12 @@ xhf7 hf7 ck qhf7 qbhf7 dvdd 0 retime
 
 * Gear integration keeps trapezoidal ringing out of the currents read through the output sources.
 .option method=gear
-.tran 0.1n 627.00n 0 0.1n
+.tran 0.1n 627.00n 0 0.25n
 .save v(ck) v(rst_n) v(dvdd) i(voutp) i(vtp) v(qt) v(qbt) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(xcore.d0) v(xcore.d1) v(xcore.d2) v(xcore.d3) v(xcore.d4) v(xcore.d5) v(xcore.d6) v(qhr0) v(qhr1) v(qhr2) v(qhr3) v(qhr4) v(qhr5) v(qhr6) v(qhr7) v(qhf0) v(qhf1) v(qhf2) v(qhf3) v(qhf4) v(qhf5) v(qhf6) v(qhf7)
 
 .control
+option klu
+* trtol stays at the XSPICE value of 1, because at 7 the settling time at ss_hot moved by 50 ps.
 run
 
 * CODES AS NUMBERS

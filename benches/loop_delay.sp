@@ -1,5 +1,5 @@
 loop_delay: direct and main DAC paths at the comparator latch inputs, loop opened at the comparators
-.param cm_in=0.70 vref_dc=0.400 trim_code=3 step_direct=0 step_main=0
+.param cm_in=0.70 vref_dc=0.400 trim_code=3
 .param period=31.25n tfall0=2n tdecide={tfall0 + 1.5*period} tcode={tdecide + 1n}
 .include ../spice/integrator1_dac.spice
 .include ../spice/integrator2.spice
@@ -35,19 +35,20 @@ vtrim2 trim2 0 {dvdd*floor(trim_code/4)}
 
 * CODES FROM THE BENCH
 * Both DACs hold code 4. A step raises t4 or u4 1 ns after the deciding rising edge, where a
-* comparator would decide, and the retimes take it on the next falling edge.
+* comparator would decide, and the retimes take it on the next falling edge. Each step run raises the
+* last PWL level of its code to dvdd.
 vt0 t0 0 {dvdd}
 vt1 t1 0 {dvdd}
 vt2 t2 0 {dvdd}
 vt3 t3 0 {dvdd}
-vt4 t4 0 pwl(0 0 {tcode} 0 {tcode + 0.1n} {dvdd*step_direct})
+vt4 t4 0 pwl(0 0 {tcode} 0 {tcode + 0.1n} 0)
 vt5 t5 0 0
 vt6 t6 0 0
 vu0 u0 0 {dvdd}
 vu1 u1 0 {dvdd}
 vu2 u2 0 {dvdd}
 vu3 u3 0 {dvdd}
-vu4 u4 0 pwl(0 0 {tcode} 0 {tcode + 0.1n} {dvdd*step_main})
+vu4 u4 0 pwl(0 0 {tcode} 0 {tcode + 0.1n} 0)
 vu5 u5 0 0
 vu6 u6 0 0
 
@@ -147,30 +148,37 @@ while code < 8
   let code = code + 1
 end
 set trim_best = $&best
-alterparam trim_code = $trim_best
 echo "trim_code = $trim_best"
+
+* The code reaches the trim sources through alter, because a reset would parse the kit's models again
+* and lose the solver choice.
+let level = @vdvdd[dc]
+alter vtrim0 dc = level*(best - 2*floor(best/2))
+alter vtrim1 dc = level*(floor(best/2) - 2*floor(best/4))
+alter vtrim2 dc = level*floor(best/4)
 
 * THREE TRANSIENTS
 * The run without a step is subtracted from each step run in the post script.
 * tstop is tdecide + 2 periods.
 save v(clk) v(t4) v(u4) v(xquant.xcomp3.ox) v(xquant.xcomp3.oy)
-reset
-tran 0.1n 111.375n
+tran 0.1n 111.375n 0 0.5n
 let latch = v(xquant.xcomp3.ox) - v(xquant.xcomp3.oy)
 wrdata loop_delay_none.dat v(clk) v(t4) v(u4) latch
 
-alterparam step_direct = 1
-reset
-save v(clk) v(t4) v(u4) v(xquant.xcomp3.ox) v(xquant.xcomp3.oy)
-tran 0.1n 111.375n
+let code_step = @vt4[pwl]
+let code_step[5] = @vdvdd[dc]
+alter @vt4[pwl] = code_step
+tran 0.1n 111.375n 0 0.5n
 let latch = v(xquant.xcomp3.ox) - v(xquant.xcomp3.oy)
 wrdata loop_delay_direct.dat v(clk) v(t4) v(u4) latch
 
-alterparam step_direct = 0
-alterparam step_main = 1
-reset
-save v(clk) v(t4) v(u4) v(xquant.xcomp3.ox) v(xquant.xcomp3.oy)
-tran 0.1n 111.375n
+let code_step = @vt4[pwl]
+let code_step[5] = 0
+alter @vt4[pwl] = code_step
+let code_step = @vu4[pwl]
+let code_step[5] = @vdvdd[dc]
+alter @vu4[pwl] = code_step
+tran 0.1n 111.375n 0 0.5n
 let latch = v(xquant.xcomp3.ox) - v(xquant.xcomp3.oy)
 wrdata loop_delay_main.dat v(clk) v(t4) v(u4) latch
 shell python3 $ROOT/benches/cpu_time.py
