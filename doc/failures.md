@@ -66,5 +66,5 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **The comparator offsets cost 4.6 to 5.8 dB of SNDR.** The model's mismatch sample has offsets of up to 15 mV, a fifth of the 72 mV threshold spacing at the summing node. With ideal thresholds the model gives 65.0 to 67.8 dB.
 - **The model's loop was unstable at ss_cold once integrator2 was fitted from the DAC run.** That response has one real pole above the band, and the fit's second pole ran off to 3e30 rad/s with a gain to match, which no discretisation survives. A fitted pole more than a thousand times above the band is now dropped into the gain.
 - **agreement compared trim codes 3 and 2 at tt.** The trim search starts from a run at the default code 3, and the bench had already set the loop's code before the model's integrator run. The model's blocks now start from the defaults, and they run before the loop, so that a mismatch of codes stops the bench before its 9-minute transient.
-- **The planted summer fault (R1SP at R2SP's length) was not caught as a failure in CI.** With the summer unbalanced, x2/x1 of the open-loop replica looks leaky above 150 kHz, so the model bench stops on its integrator2 fit and ntf_peak has no value rather than a failing one. The fault stays in and is listed as a miss in `signoff/pending`. A second circuit fault that the model reads through the summer block run, the direct DAC's sink drawn at the main unit's width, stands beside it.
+- **The planted summer fault (R1SP at R2SP's length) was not caught as a failure in CI.** The model bench stopped on its integrator2 fit, so ntf_peak had no value rather than a failing one. With the summer unbalanced, about 12 mV stood across x1 of the open-loop replica, and integrator2's only DC path, 100 MOhm against R12, gave that a gain of about 2,500 and railed opamp2. x2 then followed x1 through the passive network (x2/x1 flat at 0.44). An inductor path of R12's size now holds integrator2's DC gain near 1, the fit checks the phase at the bottom of its band and names the block that does not integrate, and under the fault the model reads ntf_peak 6.29 dB at tt (hand run of 2026-12-21). A second circuit fault that the model reads through the summer block run, the direct DAC's sink drawn at the main unit's width, stands beside it.
 - **thresholds at ss_cold ran past its 10 minutes** in the CI run, where the machine was shared with other simulations. It took about 4 minutes alone. Its limit is now 25 minutes.
