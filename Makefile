@@ -59,9 +59,10 @@ dwa-short-delay: all
 # The model's SNDR at tt and ss_hot over the 30 comparator offset samples of the last `make test`. Each
 # sample's offsets, measured at tt, take the place of the model run's own sample.
 SPEC_RUN := build/signoff/ctdsm/spec
+RUN_NAME := the last make test
 offset-spread:
 	@mkdir -p doc/runs
-	@echo "# Written by make offset-spread on $$(date -u +%F) from the signoff run in $(SPEC_RUN)" > doc/runs/offset_spread.log
+	@echo "# Written by make offset-spread on $$(date -u +%F) from $(RUN_NAME), in $(SPEC_RUN)" > doc/runs/offset_spread.log
 	@for corner in tt ss_hot; do \
 	  echo "## $$corner" >> doc/runs/offset_spread.log; \
 	  $(PYTHON) doc/offset_spread.py $(SPEC_RUN)/model/$$corner \

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by readers who had only the requirements and the plan.
 They worked concrete cases by hand and with small behavioural loop models. A second reading of the plan
 added four cases (R1 to R4 below). The first transistor-level cut was then read as netlists and run again,
-and the changed plan (loop delay, drawn core, offset and CI time) was read once more, which added R5 to R17. R18 to R20 came from the behavioural model's runs, not from a reading, and a review of the coefficient change and the model bench, by a reader who had no part in them, added R21 to R25. Every fix is now part of the plan. The last column names the run that
+and the changed plan (loop delay, drawn core, offset and CI time) was read once more, which added R5 to R17. R18 to R20 came from the behavioural model's runs, not from a reading, and a review of the coefficient change and the model bench, by a reader who had no part in them, added R21 to R25. A review of the comparator mend and the bench speed-ups, by a reader who had no part in them, added R26 to R28. Every fix is now part of the plan. The last column names the run that
 covers the case, or the part that will carry it while that part is not built; such parts stand in
 ``signoff/pending``.
 
@@ -272,3 +272,26 @@ covers the case, or the part that will carry it while that part is not built; su
      - minor
      - ``--built`` is required.
      - Unit test of the command.
+   * - R26
+     - The comparator's figures in the design failures notes and ``signoff/pending`` came from hand runs of
+       intermediate netlists: the 0.569 T direct delay at ss_hot from a comparator with a half-size bias
+       mirror (0.567 T on the committed one), the 6.38 mV offset sigma and the SNDR spread over offset
+       samples from kick-cancelling MIMs of 1.75 um, and the model's SNDR at four corners from runs
+       without integrator2's DC path in the model's replica.
+     - minor
+     - The figures are taken from the CI run of the committed design, and the spread from
+       ``make offset-spread`` on that run.
+     - The CI run named in the README.
+   * - R27
+     - ``tests/test_offset_spread.py`` read the offset logs but never exercised the swap itself, so a
+       copy with the wrong sign and scale passed.
+     - minor
+     - A test with a stubbed tone measurement checks threshold = own + (sample - own) / node scale with
+       unequal offsets of both signs, and the printed summary.
+     - The test fails on that copy.
+   * - R28
+     - ``signoff/pending`` said that the wider latch tail draws more comparator current, while the figure
+       fell from 60.9 to 60.07 uA.
+     - minor
+     - The entry states the figure against the plan's 60 uA without a cause.
+     - ``thresholds`` at tt.

@@ -20,23 +20,24 @@ The loop filter is feed-forward. The input is fed forward to the summing node, s
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) lists every row with its minimum, typical and maximum over the corners, and its curves. The main figures are below, all from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-21 (90 minutes on 8 cores shared with other simulations). That run ended SIGNOFF FAIL, on two items mended or listed since: thresholds at ss_cold ran past its 10-minute limit, and the planted summer fault stopped the model bench instead of failing its row. "Model" rows come from the behavioural model, whose block figures the model bench simulates at the same corner in the same run; "extracted" means that the bench holds the drawn core integrator1_dac as its extracted netlist. signoff's own table labels every row of `ctdsm.toml` "on the schematic"; the cell list of each run (`build/signoff/ctdsm/spec/BENCH/*/cells.spice`) shows the core there as extracted by Magic.
+The datasheet (`doc/datasheet.md`) lists every row with its minimum, typical and maximum over the corners, and its curves. The main figures are below, all from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-21, the second of that day and the first with the mended comparator (CI 2026-12-21b: 57.5 minutes on 8 cores, ending SIGNOFF OPEN, exit 0, with the open items all listed in `signoff/pending`). "Model" rows come from the behavioural model, whose block figures the model bench simulates at the same corner in the same run; "extracted" means that the bench holds the drawn core integrator1_dac as its extracted netlist. signoff's own table labels every row of `ctdsm.toml` "on the schematic"; the cell list of each run (`build/signoff/ctdsm/spec/BENCH/*/cells.spice`) shows the core there as extracted by Magic.
 
 | Row | Limit | Figure over the five corners | From |
 |---|---|---|---|
-| sndr: -6 dBFS, worst of five tones in 45 to 55 kHz, after trim | at least 64 dB | 60.1 to 63.4 dB (tt 62.5), not met | model |
-| eld_loss: SNDR loss with both DACs 0.1 T later | at most 3 dB | 0.01 to 0.19 dB | model |
-| ntf_peak: realised NTF peak of the loop as built | at most 3.5 dB | 2.81 to 3.35 dB | model |
-| dr, peak_sndr (stretch, tt) | at least 72 and 68 dB | 80.5 and 69.5 dB | model |
-| agreement: model against transistors, mean code at -6 dBFS | at most 0.5 % | 0.05 to 0.21 % | model and extracted |
-| dc_code: mean code error at -6 dBFS | at most 1 % | 0.07 to 0.21 % | extracted |
+| sndr: -6 dBFS, worst of five tones in 45 to 55 kHz, after trim | at least 64 dB | 66.8 to 69.1 dB (tt 68.8) | model |
+| eld_loss: SNDR loss with both DACs 0.1 T later | at most 3 dB | 0.80 to 1.45 dB | model |
+| ntf_peak: realised NTF peak of the loop as built | at most 3.5 dB | 2.80 to 3.35 dB | model |
+| dr, peak_sndr (stretch, tt) | at least 72 and 68 dB | 80.4 and 71.5 dB | model |
+| agreement: model against transistors, mean code at -6 dBFS | at most 0.5 % | 0.12 to 0.22 % | model and extracted |
+| dc_code: mean code error at -6 dBFS | at most 1 % | 0.14 to 0.21 % | extracted |
 | transfer: mean code error at -0.6, 0 and 0.6 V, tt | at most 1 % | 0.07 to 0.14 % | extracted |
-| power: avdd power at -6 dBFS, tt | at most 11 mW | 2.30 mW | extracted |
+| power: avdd power at -6 dBFS, tt | at most 11 mW | 2.29 mW | extracted |
 | pm1, ugf1: opamp1 in its integrator load | at least 55 deg, 48 MHz | 66.1 to 79.5 deg, 55.4 to 130 MHz | extracted |
 | dwa_tb, dwa_reset: failures, checked cycles, unknown outputs | 0, at least 10000, 0 | 0, 12000, 0 | logic |
 | dwa_flow: route violations; setup and hold slack, slow and fast, 5 % derate | 0; at least 0 ns | 0; 4.85 and 1.27 ns slow, 10.07 and 0.42 ns fast | logic |
+| comparator_offset (a budget of the plan): sigma of 30 samples at tt | at most 5 mV | 6.37 mV, not met | schematic |
 
-The model's own path delays agree with the transistor bench loop_delay within 0.014 T (direct path) and 0.002 T (main path) at every corner (datasheet). The SNDR row is missed because the comparator offsets of the model's mismatch sample (up to 15 mV against a 72 mV threshold spacing) cost 4.6 to 5.8 dB; with ideal thresholds the model gives 65.0 to 67.8 dB. It stands in `signoff/pending` with the other open items, which CI prints. The slowest loop transient took 4.10 CPU-s a period (dc_code at ff_cold) and the slowest model run 308 CPU-s for one corner, block simulations included, both under the load of the whole CI run.
+Every row of the specification is met. The model's SNDR is that of one mismatch sample (seed 1) of the DAC units and comparators. The comparator offsets (6.37 mV sigma against a 73 mV threshold spacing at the summing node) put harmonics in the band that the loop suppresses only by its in-band NTF, so the SNDR depends on the sample: with the offsets of each of the 30 comparator_offset samples in place of its own (`make offset-spread`, `doc/runs/offset_spread.log`), the model gives 64.1 to 69.4 dB at tt (median 67.0, none below 64) and 62.0 to 67.0 dB at ss_hot (median 64.7, 11 of 30 below 64). The offset stays in `signoff/pending` against the plan's 5 mV, with the other open items, which CI prints. The model's own path delays agree with the transistor bench loop_delay within 0.012 T (direct path) and 0.002 T (main path) at every corner (datasheet). The slowest loop transient took 4.36 CPU-s a period (agreement at ff_cold, 964 CPU-s in all) and the slowest model run 293 CPU-s for one corner, block simulations included, both under the load of the whole CI run.
 
 ## The drawn core
 
@@ -63,7 +64,14 @@ The tests, which `.ci/run` calls:
 
 `make test` runs the unit tests (pytest) and then `signoff run` on every configuration in `signoff/`: `ctdsm.toml` (kind models, the whole modulator, with the core extracted) and `integrator1_dac.toml` (kind analog, DRC, LVS and extraction of the core with its own rows). `signoff` is the project's sign-off command and must be installed. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Runs too long for CI are make targets whose logs go to `doc/runs/`: `make crossed` (the crossed corners of `doc/corners.md`) and `make dwa-short-delay` (dc_code at ff_cold with the DWA outputs 0.689 ns after the clock edge, the routed logic's shortest path at the fast corner) and `make dwa-flow` (the DWA's flow on its own). `make layout` draws the core into build/layout, and `make layout-png` renders `doc/integrator1_dac.png` from it.
+Runs too long for CI are make targets whose logs go to `doc/runs/`:
+
+- `make crossed`: the crossed corners of `doc/corners.md`.
+- `make dwa-short-delay`: dc_code at ff_cold with the DWA outputs 0.689 ns after the clock edge, the routed logic's shortest path at the fast corner.
+- `make dwa-flow`: the DWA's flow on its own.
+- `make offset-spread`: the model's SNDR at tt and ss_hot over the 30 comparator offset samples of the last `make test`.
+
+`make layout` draws the core into build/layout, and `make layout-png` renders `doc/integrator1_dac.png` from it.
 
 The project also needs ngspice with d_cosim and Verilator (for `make dwa`), xschem and Magic with the SKY130 PDK under `PDK_ROOT`, Icarus Verilog and OpenROAD-flow-scripts under `FLOW_HOME` (for the DWA benches), Python 3 with numpy, scipy, matplotlib, pytest and pydsm (the Python port of the Delta-Sigma Toolbox, which builds against libopenblas-dev and serves one test of the model), the KLayout Python module (for the layout picture), and make and a C++ compiler.
 

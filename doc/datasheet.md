@@ -51,68 +51,75 @@ The trim code sets both integrators' capacitors to C = C_nom (0.70 + 0.10 code).
 
 Every row of the specification and of the project, over the five locked corners (tt at 1.8 V and 27 C; ss at 1.62 V with high resistors and capacitors, at -40 and 125 C; ff at 1.98 V with low resistors and capacitors, at -40 and 125 C). "Model" rows come from the behavioural model, whose block figures are simulated at the same corner in the same run. "Extracted" means that the bench holds the drawn core integrator1_dac as its extracted netlist, with the other blocks as schematics.
 
-The run named below is `.ci/run` on a clean clone on 2026-12-21; its values file is `doc/runs/values_ci.csv`.
+The run named below, CI 2026-12-21b, is the second run of `.ci/run` on a clean clone on 2026-12-21, after the comparator mend; its values file is `doc/runs/values_ci.csv`.
 
 <!-- results table: written by doc/datasheet_table.py, do not edit by hand -->
 | Row | Limit | Min | Typ (tt) | Max | Unit | From | Run |
 |---|---|---|---|---|---|---|---|
-| sndr: SNDR, -6 dBFS tone, worst of tones in 45 to 55 kHz, 250 kHz band, after trim (model) | at least 64 | 60.06 | 62.49 | 63.38 | dB | model | CI 2026-12-21 |
-| eld_loss: SNDR loss with the loop delay at 0.6 T instead of 0.5 T (model) | at most 3 | 0.0104 | 0.04829 | 0.1873 | dB | model | CI 2026-12-21 |
-| dr: dynamic range (model) (stretch) | at least 72 | 80.46 | 80.46 | 80.46 | dB | model | CI 2026-12-21 |
-| peak_sndr: peak SNDR (model) (stretch) | at least 68 | 69.5 | 69.5 | 69.5 | dB | model | CI 2026-12-21 |
-| ntf_peak: peak NTF gain of the solved loop coefficients (model) | at most 3.5 | 2.809 | 3.049 | 3.351 | dB | model | CI 2026-12-21 |
-| agreement: mean code of the model against the transistors, -6 dBFS DC input, in % of full scale | at most 0.5 | 0.05286 | 0.075 | 0.2136 | % | model and extracted | CI 2026-12-21 |
-| pm1: first op-amp differential phase margin in its integrator load | at least 55 | 66.11 | 73.01 | 79.47 | deg | extracted | CI 2026-12-21 |
-| ugf1: first op-amp unity-gain frequency in its integrator load | at least 48 | 55.35 | 82.74 | 130 | MHz | extracted | CI 2026-12-21 |
-| cm_pm1: first op-amp common-mode loop phase margin | at least 45 | 49.69 | 54.34 | 58.99 | deg | extracted | CI 2026-12-21 |
-| dac_sigma: main DAC unit current mismatch before averaging, sigma of one unit against the array mean | at most 0.5 | 0.2783 | 0.2783 (sigma of 30 samples) | 0.2783 | % | extracted | CI 2026-12-21 |
-| pm2: second op-amp differential phase margin in its integrator load | at least 45 | 58.28 | 65.57 | 72.91 | deg | schematic | CI 2026-12-21 |
-| cm_pm2: second op-amp common-mode loop phase margin | at least 45 | 54.28 | 55.22 | 58.71 | deg | schematic | CI 2026-12-21 |
-| vtoi_pm: V-to-I loop phase margin | at least 45 | 65.05 | 70.68 | 73.91 | deg | schematic | CI 2026-12-21 |
-| startup: DAC reference current within 1 % of final after avdd passes 90 % | at most 5 | 0.5167 | 0.9427 | 2.857 | us | schematic | CI 2026-12-21 |
-| dc_code: mean code error over 200 cycles after settling, -6 dBFS DC input, in % of full scale (transistors) | at most 1 | 0.07143 | 0.07143 | 0.2143 | % | extracted | CI 2026-12-21 |
-| transfer: mean code error across the input range, in % of full scale (transistors) | at most 1 | 0.07143 | 0.07143 to 0.1429 | 0.1429 | % | extracted | CI 2026-12-21 |
-| power: analog supply power, -6 dBFS DC input (transistors) | at most 11 | 2.301 | 2.301 | 2.301 | mW | extracted | CI 2026-12-21 |
-| dwa_bench: mismatches of the DWA RTL against its reference model | at most 0 | 0 | 0 | 0 |  | logic | CI 2026-12-21 |
-| dwa_cycles: cycles checked by the DWA testbench | at least 10000 | 1.2e+04 | 1.2e+04 | 1.2e+04 |  | logic | CI 2026-12-21 |
-| dwa_reset: DWA outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | logic | CI 2026-12-21 |
-| dwa_route: DWA routing violations after the stock flow | at most 0 | 0 | 0 | 0 |  | logic | CI 2026-12-21 |
-| dwa_slow_setup: DWA setup slack, slow corner, 5 % derate | at least 0 | 4.846 | 4.846 | 4.846 | ns | logic | CI 2026-12-21 |
-| dwa_slow_hold: DWA hold slack, slow corner, 5 % derate | at least 0 | 1.274 | 1.274 | 1.274 | ns | logic | CI 2026-12-21 |
-| dwa_fast_setup: DWA setup slack, fast corner, 5 % derate | at least 0 | 10.07 | 10.07 | 10.07 | ns | logic | CI 2026-12-21 |
-| dwa_fast_hold: DWA hold slack, fast corner, 5 % derate | at least 0 | 0.417 | 0.417 | 0.417 | ns | logic | CI 2026-12-21 |
-| trim_residue: integrator1 replica unity-gain frequency against fs/2pi after the trim code is chosen | at least -6 and at most 6 | -4.871 | 2.522 | 3.517 | % | extracted | CI 2026-12-21 |
-| startup_final: reference current after start-up against vref over the measured R_ref, worse of the 1 us and 10 ms ramps | at most 3 | 0.0412 | 0.06447 | 0.08821 | % | schematic | CI 2026-12-21 |
-| headroom: smallest saturation margin of the input pairs, tails, DAC devices and CM sinks | at least 50 | 81.67 |  | 82.58 | mV | schematic | CI 2026-12-21 |
-| thresholds: largest comparator threshold error over the three input common modes | at most 0.1 | | | | LSB | not measured in this run | CI 2026-12-21 |
-| ladder_cm: ladder CM against summing-node CM over the three input common modes | at most 15 | | | | mV | not measured in this run | CI 2026-12-21 |
-| decision: comparator decision time at 1 mV overdrive, clock pin to SR output | at most 2 | | | | ns | not measured in this run | CI 2026-12-21 |
-| clock_duty: duty cycle of the buffered retime clock | at least 48 and at most 52 | 49.83 | 49.96 | 50 | % | schematic | CI 2026-12-21 |
-| summing_pole: summing-node time constant with the seven comparators and wiring | at most 1 | 0.5454 | 0.6872 | 0.8749 | ns | schematic | CI 2026-12-21 |
-| offset: input-referred offset of integrator1_dac from mismatch, mean of codes 3 and 4 with complementary units, 0.5 % of full scale | at most 8 | -7.211 | -7.211 to 6.41 (3sigma of 30 samples) | 6.41 | mV | extracted | CI 2026-12-21 |
-| dwa_in_ngspice: DWA unit selections in d_cosim against the expected rotation, with a reset during the run | at most 0 | 0 | 0 | 0 |  | extracted | CI 2026-12-21 |
-| retime_capture: retime outputs against the DWA selection they should capture on the falling edge | at most 0 | 0 | 0 | 0 |  | extracted | CI 2026-12-21 |
-| retime_delay: clock edge to the crossing of a retime's complementary outputs | at most 0.5 | 0.1312 | 0.169 | 0.2408 | ns | extracted | CI 2026-12-21 |
-| dac_settle: main DAC unit current within 1 % of its final value after the falling edge | at most 0.5 | 0.2226 | 0.2984 | 0.4338 | ns | extracted | CI 2026-12-21 |
-| main_dac_compliance: lowest output voltage at which a main DAC unit stays within 1 % of its current | at most 0.4 | 0.1799 | 0.2111 | 0.2666 | V | schematic | CI 2026-12-21 |
-| direct_dac_compliance: lowest output voltage at which a direct DAC unit stays within 1 % of its current | at most 0.3 | 0.1798 | 0.2114 | 0.2668 | V | schematic | CI 2026-12-21 |
-| direct_delay: direct DAC path at the comparator latch inputs, first moment of its step response from the deciding clock edge, in periods | at most 0.57 | 0.5378 | 0.5484 | 0.5648 | T | extracted | CI 2026-12-21 |
-| comparator_offset: input-referred offset of the middle comparator from mismatch, against its own ladder taps (a budget of the plan) | at most 5 | 8.743 | 8.743 (sigma of 30 samples) | 8.743 | mV | schematic | CI 2026-12-21 |
-| opamp1_out_cm: opamp1 output common mode in the loop bench, so that a saturated amplifier cannot pass | at least 0.45 and at most 0.65 | 0.5273 | 0.5362 | 0.5394 | V | extracted | CI 2026-12-21 |
-| opamp1_out_diff: opamp1 differential output in the loop bench, so that a saturated amplifier cannot pass | at least -20 and at most 20 | -4.013e-09 | 1.061e-09 | 5.818e-09 | mV | extracted | CI 2026-12-21 |
+| sndr: SNDR, -6 dBFS tone, worst of tones in 45 to 55 kHz, 250 kHz band, after trim (model) | at least 64 | 66.78 | 68.77 | 69.07 | dB | model | CI 2026-12-21b |
+| eld_loss: SNDR loss with the loop delay at 0.6 T instead of 0.5 T (model) | at most 3 | 0.7965 | 1.447 | 1.447 | dB | model | CI 2026-12-21b |
+| dr: dynamic range (model) (stretch) | at least 72 | 80.35 | 80.35 | 80.35 | dB | model | CI 2026-12-21b |
+| peak_sndr: peak SNDR (model) (stretch) | at least 68 | 71.52 | 71.52 | 71.52 | dB | model | CI 2026-12-21b |
+| ntf_peak: peak NTF gain of the solved loop coefficients (model) | at most 3.5 | 2.8 | 3.044 | 3.348 | dB | model | CI 2026-12-21b |
+| agreement: mean code of the model against the transistors, -6 dBFS DC input, in % of full scale | at most 0.5 | 0.1243 | 0.2186 | 0.2186 | % | model and extracted | CI 2026-12-21b |
+| pm1: first op-amp differential phase margin in its integrator load | at least 55 | 66.11 | 73.01 | 79.47 | deg | extracted | CI 2026-12-21b |
+| ugf1: first op-amp unity-gain frequency in its integrator load | at least 48 | 55.35 | 82.74 | 130 | MHz | extracted | CI 2026-12-21b |
+| cm_pm1: first op-amp common-mode loop phase margin | at least 45 | 49.69 | 54.34 | 58.99 | deg | extracted | CI 2026-12-21b |
+| dac_sigma: main DAC unit current mismatch before averaging, sigma of one unit against the array mean | at most 0.5 | 0.2783 | 0.2783 (sigma of 30 samples) | 0.2783 | % | extracted | CI 2026-12-21b |
+| pm2: second op-amp differential phase margin in its integrator load | at least 45 | 58.28 | 65.57 | 72.91 | deg | schematic | CI 2026-12-21b |
+| cm_pm2: second op-amp common-mode loop phase margin | at least 45 | 54.28 | 55.22 | 58.71 | deg | schematic | CI 2026-12-21b |
+| vtoi_pm: V-to-I loop phase margin | at least 45 | 65.05 | 70.68 | 73.91 | deg | schematic | CI 2026-12-21b |
+| startup: DAC reference current within 1 % of final after avdd passes 90 % | at most 5 | 0.5167 | 0.9427 | 2.857 | us | schematic | CI 2026-12-21b |
+| dc_code: mean code error over 200 cycles after settling, -6 dBFS DC input, in % of full scale (transistors) | at most 1 | 0.1429 | 0.2143 | 0.2143 | % | extracted | CI 2026-12-21b |
+| transfer: mean code error across the input range, in % of full scale (transistors) | at most 1 | 0.07143 | 0.07143 to 0.1429 | 0.1429 | % | extracted | CI 2026-12-21b |
+| power: analog supply power, -6 dBFS DC input (transistors) | at most 11 | 2.292 | 2.292 | 2.292 | mW | extracted | CI 2026-12-21b |
+| dwa_bench: mismatches of the DWA RTL against its reference model | at most 0 | 0 | 0 | 0 |  | logic | CI 2026-12-21b |
+| dwa_cycles: cycles checked by the DWA testbench | at least 10000 | 1.2e+04 | 1.2e+04 | 1.2e+04 |  | logic | CI 2026-12-21b |
+| dwa_reset: DWA outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | logic | CI 2026-12-21b |
+| dwa_route: DWA routing violations after the stock flow | at most 0 | 0 | 0 | 0 |  | logic | CI 2026-12-21b |
+| dwa_slow_setup: DWA setup slack, slow corner, 5 % derate | at least 0 | 4.846 | 4.846 | 4.846 | ns | logic | CI 2026-12-21b |
+| dwa_slow_hold: DWA hold slack, slow corner, 5 % derate | at least 0 | 1.274 | 1.274 | 1.274 | ns | logic | CI 2026-12-21b |
+| dwa_fast_setup: DWA setup slack, fast corner, 5 % derate | at least 0 | 10.07 | 10.07 | 10.07 | ns | logic | CI 2026-12-21b |
+| dwa_fast_hold: DWA hold slack, fast corner, 5 % derate | at least 0 | 0.417 | 0.417 | 0.417 | ns | logic | CI 2026-12-21b |
+| trim_residue: integrator1 replica unity-gain frequency against fs/2pi after the trim code is chosen | at least -6 and at most 6 | -4.871 | 2.522 | 3.517 | % | extracted | CI 2026-12-21b |
+| startup_final: reference current after start-up against vref over the measured R_ref, worse of the 1 us and 10 ms ramps | at most 3 | 0.0412 | 0.06447 | 0.08821 | % | schematic | CI 2026-12-21b |
+| headroom: smallest saturation margin of the input pairs, tails, DAC devices and CM sinks | at least 50 | 81.67 |  | 82.58 | mV | schematic | CI 2026-12-21b |
+| thresholds: largest comparator threshold error over the three input common modes | at most 0.1 | 0.02528 |  | 0.06419 | LSB | schematic | CI 2026-12-21b |
+| ladder_cm: ladder CM against summing-node CM over the three input common modes | at most 15 | 1.733 |  | 2.526 | mV | schematic | CI 2026-12-21b |
+| decision: comparator decision time at 1 mV overdrive, clock pin to SR output | at most 2 | 0.6763 |  | 1.942 | ns | schematic | CI 2026-12-21b |
+| clock_duty: duty cycle of the buffered retime clock | at least 48 and at most 52 | 49.83 | 49.96 | 50 | % | schematic | CI 2026-12-21b |
+| summing_pole: summing-node time constant with the seven comparators and wiring | at most 1 | 0.5454 | 0.6873 | 0.8749 | ns | schematic | CI 2026-12-21b |
+| offset: input-referred offset of integrator1_dac from mismatch, mean of codes 3 and 4 with complementary units, 0.5 % of full scale | at most 8 | -7.211 | -7.211 to 6.41 (3sigma of 30 samples) | 6.41 | mV | extracted | CI 2026-12-21b |
+| dwa_in_ngspice: DWA unit selections in d_cosim against the expected rotation, with a reset during the run | at most 0 | 0 | 0 | 0 |  | extracted | CI 2026-12-21b |
+| retime_capture: retime outputs against the DWA selection they should capture on the falling edge | at most 0 | 0 | 0 | 0 |  | extracted | CI 2026-12-21b |
+| retime_delay: clock edge to the crossing of a retime's complementary outputs | at most 0.5 | 0.1313 | 0.169 | 0.2408 | ns | extracted | CI 2026-12-21b |
+| dac_settle: main DAC unit current within 1 % of its final value after the falling edge | at most 0.5 | 0.2226 | 0.2982 | 0.4336 | ns | extracted | CI 2026-12-21b |
+| main_dac_compliance: lowest output voltage at which a main DAC unit stays within 1 % of its current | at most 0.4 | 0.1799 | 0.2111 | 0.2666 | V | schematic | CI 2026-12-21b |
+| direct_dac_compliance: lowest output voltage at which a direct DAC unit stays within 1 % of its current | at most 0.3 | 0.1798 | 0.2114 | 0.2668 | V | schematic | CI 2026-12-21b |
+| direct_delay: direct DAC path at the comparator latch inputs, first moment of its step response from the deciding clock edge, in periods | at most 0.57 | 0.541 | 0.5515 | 0.5673 | T | extracted | CI 2026-12-21b |
+| comparator_offset: input-referred offset of the middle comparator from mismatch, against its own ladder taps (a budget of the plan) | at most 5 | 6.369 | 6.369 (sigma of 30 samples) | 6.369 | mV | schematic | CI 2026-12-21b |
+| opamp1_out_cm: opamp1 output common mode in the loop bench, so that a saturated amplifier cannot pass | at least 0.45 and at most 0.65 | 0.5273 | 0.5362 | 0.5394 | V | extracted | CI 2026-12-21b |
+| opamp1_out_diff: opamp1 differential output in the loop bench, so that a saturated amplifier cannot pass | at least -20 and at most 20 | -4.013e-09 | 1.061e-09 | 5.818e-09 | mV | extracted | CI 2026-12-21b |
 <!-- end of results table -->
-
-The thresholds, ladder_cm and decision rows have no figure in that run: their bench at ss_cold ran past its 10-minute limit under the load of the whole CI run, and the limit is now 25 minutes. A separate `signoff sim` of the same circuit on 2026-12-21 gave 0.022 to 0.064 LSB, 1.7 to 2.5 mV and 0.68 to 1.67 ns at ss_cold, ss_hot and ff_hot.
 
 The model's own path delays, from its block figures, against the transistor bench loop_delay in the same run (periods after the deciding clock edge):
 
 | Corner | Direct path, model | Direct path, loop_delay | Main path, model | Main path, loop_delay |
 |---|---|---|---|---|
-| tt | 0.556 | 0.548 | 0.619 | 0.618 |
-| ss_cold | 0.564 | 0.559 | 0.648 | 0.650 |
-| ss_hot | 0.573 | 0.565 | 0.672 | 0.671 |
-| ff_cold | 0.545 | 0.538 | 0.583 | 0.583 |
-| ff_hot | 0.554 | 0.540 | 0.605 | 0.605 |
+| tt | 0.555 | 0.552 | 0.619 | 0.619 |
+| ss_cold | 0.563 | 0.561 | 0.648 | 0.650 |
+| ss_hot | 0.572 | 0.567 | 0.671 | 0.671 |
+| ff_cold | 0.544 | 0.541 | 0.583 | 0.584 |
+| ff_hot | 0.554 | 0.542 | 0.605 | 0.605 |
+
+The sndr row is judged on the model's own mismatch sample (seed 1). The comparator offsets, 6.37 mV sigma against a threshold spacing of 73 mV at the summing node, bend the quantizer's transfer, and the harmonics that this puts in the band are suppressed only by the loop's in-band NTF (about -41 dB at 200 kHz). The SNDR therefore depends on the sample. `make offset-spread` runs the model of a corner again with the offsets of each of the 30 comparator_offset samples (measured at tt) in place of its own (`doc/runs/offset_spread.log`, from CI 2026-12-21b):
+
+| Corner | Min | Median | Max | Samples below 64 dB |
+|---|---|---|---|---|
+| tt | 64.1 | 67.0 | 69.4 | 0 of 30 |
+| ss_hot | 62.0 | 64.7 | 67.0 | 11 of 30 |
+
+The comparator offset is a budget of the plan (5 mV) that stays open.
 
 ## Curves
 

@@ -29,8 +29,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Preamp pair with 85 mV of drain-source voltage at ff_hot** under a PMOS cascode at 0.35 V input CM. The cascode was removed.
 - **1 mV decisions inverted at ff_hot.** The StrongARM tail kick on the 65 fF preamp outputs exceeded the signal. A 60 fF MIM on each output, with the loads cut to 24 kOhm and the tail raised to 3 I_u, keeps the time constant and swamps the kick.
 - **Summing-node pole of 1.03 ns at ss_hot** with W=30 inputs. Inputs of W=26 L=0.8 give 0.91 ns.
-- **Comparator offset of 8.7 mV sigma** against the plan's 5 mV. The latch's input pair was lvt, which at the preamp's 0.31 V output CM has about 1 V of overdrive, so the latch's first phase had a gain near 1 and the mismatch of its cross-coupled PMOS reached the input divided only by the preamp's gain of 1.7. The latch pair is now regular Vt, its tail W = 8 so that it still decides within 2 ns at ss_cold (1.94 ns), and the kick-cancelling MIMs are 1.55 um square. comparator_offset gave 6.38 mV sigma over its 30 samples at tt (hand run of 2026-12-21).
-- **Regular-Vt preamp pairs left the tails out of saturation.** The preamp's four lvt input devices now set most of the offset (about 3 mV of Vt mismatch each). Regular Vt would halve that, but with the summing node at 0.47 to 0.56 V the tails were 52 to 65 mV short of saturation at ss_cold (headroom, hand run of 2026-12-21), so the pairs stay lvt. Larger summing-side devices load the summing node, and larger reference-side devices load the preamp outputs. Either costs direct delay, which stands at 0.569 T at ss_hot against 0.57 T.
+- **Comparator offset of 8.7 mV sigma** against the plan's 5 mV. The latch's input pair was lvt, which at the preamp's 0.31 V output CM has about 1 V of overdrive, so the latch's first phase had a gain near 1 and the mismatch of its cross-coupled PMOS reached the input divided only by the preamp's gain of 1.7. The latch pair is now regular Vt, its tail W = 8 so that it still decides within 2 ns at ss_cold (1.94 ns), and the kick-cancelling MIMs are 1.55 um square. comparator_offset gives 6.37 mV sigma over its 30 samples at tt (CI 2026-12-21b).
+- **Regular-Vt preamp pairs left the tails out of saturation.** The preamp's four lvt input devices now set most of the offset (about 3 mV of Vt mismatch each). Regular Vt would halve that, but with the summing node at 0.47 to 0.56 V the tails were 52 to 65 mV short of saturation at ss_cold (headroom, hand run of 2026-12-21), so the pairs stay lvt. Larger summing-side devices load the summing node, and larger reference-side devices load the preamp outputs. Either costs direct delay, which stands at 0.567 T at ss_hot against 0.57 T (CI 2026-12-21b).
 
 
 ## Loop delay
@@ -63,7 +63,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **The model's loop was dead (SNDR 19 dB).** The integrator fit returned its gain short by the frequency scale of 2 pi 10 MHz. The fit now evaluates the zeros, poles and gain that it returns against the measured response, and fails above a log error of 0.05.
 - **The timing run saw no DAC step.** The retimes start in whatever state the operating point leaves, and with mismatch a unit started on the side that it was to step to. The clock now starts high and its first falling edge sets every retime before the step.
 - **The realised NTF peaked at 3.7 to 4.8 dB with the first-cut coefficients** (model at every corner), above the 3.5 dB row, because the op-amps' lags and the summing node and preamp poles add to the loop delay. The coefficients were solved again for the loop as built (`python3 -m model.solve`, doc/runs/coefficients.log), with each corner keeping its measured deviation of the summer weights. A set solved for a nominal peak of 1.45 left 0.03 dB of margin at ss_cold and ff_cold. The circuit takes the set for 1.42 (k0 0.39158, c1 0.67231, c2 0.18108), which the model puts at 2.80 to 3.36 dB on the changed circuit, at a cost of about 1.2 dB of SNDR. The summer's resistors, the ladder's CM replica and the direct DAC units (W = 21.96) carry it.
-- **The comparator offsets cost 4.6 to 5.8 dB of SNDR.** The model's mismatch sample has offsets of up to 15 mV, a fifth of the 72 mV threshold spacing at the summing node. With ideal thresholds the model gives 65.0 to 67.8 dB.
+- **The comparator offsets cost 4.6 to 5.8 dB of SNDR** (CI run of 2026-12-21, 60.1 to 63.4 dB). The model's mismatch sample had offsets of up to 15 mV, a fifth of the 72 mV threshold spacing at the summing node. The error is not noise but in-band harmonics (the 4th at -60 dBc for a 55 kHz tone at ss_hot), which the loop suppresses only by its in-band NTF of about -41 dB at 200 kHz. With the mended comparator (6.37 mV sigma) the model gives 66.8 to 69.1 dB on its own sample (CI 2026-12-21b), and 62.0 to 67.0 dB at ss_hot (11 of 30 below 64 dB) and 64.1 to 69.4 dB at tt with the offsets of the 30 comparator_offset samples in its place (`make offset-spread`).
 - **The model's loop was unstable at ss_cold once integrator2 was fitted from the DAC run.** That response has one real pole above the band, and the fit's second pole ran off to 3e30 rad/s with a gain to match, which no discretisation survives. A fitted pole more than a thousand times above the band is now dropped into the gain.
 - **agreement compared trim codes 3 and 2 at tt.** The trim search starts from a run at the default code 3, and the bench had already set the loop's code before the model's integrator run. The model's blocks now start from the defaults, and they run before the loop, so that a mismatch of codes stops the bench before its 9-minute transient.
 - **The planted summer fault (R1SP at R2SP's length) was not caught as a failure in CI.** The model bench stopped on its integrator2 fit, so ntf_peak had no value rather than a failing one. With the summer unbalanced, about 12 mV stood across x1 of the open-loop replica, and integrator2's only DC path, 100 MOhm against R12, gave that a gain of about 2,500 and railed opamp2. x2 then followed x1 through the passive network (x2/x1 flat at 0.44). An inductor path of R12's size now holds integrator2's DC gain near 1, the fit checks the phase at the bottom of its band and names the block that does not integrate, and under the fault the model reads ntf_peak 6.29 dB at tt (hand run of 2026-12-21). A second circuit fault that the model reads through the summer block run, the direct DAC's sink drawn at the main unit's width, stands beside it.
