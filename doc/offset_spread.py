@@ -10,10 +10,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "doc")]
 
-from model import figures  # noqa: E402
+from model import figures, spectrum  # noqa: E402
 from model.blocks import from_flat, read_flat  # noqa: E402
+from plots import LIMITS, read_limit  # noqa: E402
 
 UNITS = 7
 OFFSET = re.compile(r"^offset_mv_([0-6]) = (\S+)$", re.MULTILINE)
@@ -40,13 +41,14 @@ def main(argv=None):
         raise SystemExit(f"{args.run}/command.log has no node_scale_v")
     scale = float(scale.group(1))
     own = read_offsets(args.run / "comparator_offset.log")
+    limit = read_limit(LIMITS, "sndr", "min")
 
     # swap the model run's own offsets for each sample's
     results = []
     for log in args.samples:
         thresholds = np.array(blocks.thresholds) + (read_offsets(log) - own) / scale
         sample = dataclasses.replace(blocks, thresholds=tuple(thresholds))
-        _, sndr = min(figures.tone_sndrs(sample, samples=args.length), key=lambda item: item[1])
+        _, sndr = spectrum.worst(figures.tone_sndrs(sample, samples=args.length))
         results.append(sndr)
         print(f"{log}: sndr_db = {sndr:.3f}", flush=True)
 
@@ -54,7 +56,8 @@ def main(argv=None):
     print(f"samples = {results.size}")
     print(f"sndr_db_min = {results.min():.3f}")
     print(f"sndr_db_median = {np.median(results):.3f}")
-    print(f"below_64_db = {int(np.sum(results < 64))}")
+    print(f"sndr_limit_db = {limit:g}")
+    print(f"below_limit = {int(np.sum(results < limit))}")
     return 0
 
 

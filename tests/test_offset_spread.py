@@ -55,7 +55,7 @@ def test_each_sample_takes_the_place_of_the_model_runs_own_offsets(tmp_path, mon
         expected = np.array(blocks.thresholds) + (np.array(values) - np.array(own)) * 1e-3 / 0.25
         assert np.allclose(thresholds, expected)
     printed = capsys.readouterr().out
-    assert "sndr_db_min = 61.000" in printed and "below_64_db = 2" in printed
+    assert "sndr_db_min = 61.000" in printed and "sndr_limit_db = 64" in printed and "below_limit = 2" in printed
 
 
 def test_a_run_without_its_node_scale_fails(tmp_path):
