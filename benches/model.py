@@ -34,6 +34,8 @@ def main(environ=os.environ):
 
         started = time.process_time()
         result = model_figures.corner_figures(blocks)
+        result["opamp1_noise_cost_db"] = model_figures.noise_cost_db(blocks, result["sndr_db"],
+                                                                     side["opamp1_noise_share"])
         model_cpu = time.process_time() - started
     except (KeyError, OSError, ValueError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -61,6 +61,8 @@ def simulate(folder, header, netlist, values, sample_header=None):
     raw["input"] = read_columns(folder / "model_input.dat", 7)
     raw["dac"] = read_columns(folder / "model_dac.dat", 5)
     raw["noise"] = read_columns(folder / "model_noise.dat", 2)
+    raw["opamp1_noise_share"] = opamp1_noise_share(read_noise_parts(folder / "model_noise_parts.txt"),
+                                                   opamp1_devices(Path(netlist).read_text()))
 
     summer = run("model_summer.sp", "model_summer", sample=sample_header is not None)
     raw["direct_unit_ua"] = dc_code.need(summer, "direct_unit_ua", "model_summer")
@@ -241,6 +243,92 @@ def noise_fit(frequency, density):
     return float(white), float(max(flicker, 0.0) / white)
 
 
+# OPAMP1'S NOISE SHARE
+
+NOISE_TOTAL = re.compile(r"^onoise_total\s*=\s*(\S+)$")
+NOISE_MOSFET = re.compile(r"^onoise_total\.m\.(\S+)\.msky130_fd_pr__\w+\s*=\s*(\S+)$")
+NOISE_RESISTOR = re.compile(r"^onoise_total_r\.(\S+)\.r\w+\s*=\s*(\S+)$")
+NOISE_SOURCE = re.compile(r"_(thermal|1overf)\s*=")
+CORE = "xcore"
+OPAMP1_PORTS = {"aop", "aon", "ib", "vcmo"}  # the core's pins that only opamp1 uses
+
+
+def read_noise_parts(path):
+    """Total output noise and each device's share of it, from ngspice's integrated noise listing.
+
+    Returns the total and a list of (instance path, rms volts), one entry for each transistor and
+    each resistor element. The parts must add up in power to the total, so that a device kind
+    that the listing names differently cannot drop out unseen.
+    """
+    total, parts = None, []
+    for line in Path(path).read_text().splitlines():
+        line = line.strip()
+        if match := NOISE_TOTAL.match(line):
+            total = float(match.group(1))
+        elif NOISE_SOURCE.search(line):
+            continue
+        elif match := NOISE_MOSFET.match(line) or NOISE_RESISTOR.match(line):
+            parts.append((match.group(1).lower(), float(match.group(2))))
+    if total is None or not parts:
+        raise ValueError(f"{path}: no total output noise or no device parts")
+    values = np.array([rms for _, rms in parts])
+    if not np.all(np.isfinite(values)) or total <= 0:
+        raise ValueError(f"{path}: noise values that are not finite and positive")
+    if abs(np.sum(values ** 2) / total ** 2 - 1) > 0.01:
+        raise ValueError(f"{path}: the device parts add up to {np.sqrt(np.sum(values ** 2)):.4g} V, "
+                         f"not the total {total:.4g} V")
+    return total, parts
+
+
+def opamp1_devices(netlist):
+    """Instance names inside the core that belong to opamp1.
+
+    A core drawn as schematics holds opamp1 as one instance. An extracted core is flat: there a device
+    belongs to opamp1 when it touches one of opamp1's own pins or an internal net named after it, or
+    when it shares an internal net with such a device (the unnamed nets between resistor segments).
+    """
+    match = re.search(r"(?ims)^\.subckt\s+integrator1_dac\s+(.*?)^\.ends", netlist)
+    if not match:
+        raise ValueError("the netlist has no integrator1_dac")
+    lines = match.group(1).replace("\n+", " ").splitlines()
+    ports = set(lines[0].lower().split())
+    devices = {}
+    for line in lines[1:]:
+        words = line.lower().split()
+        if not words or words[0][0] != "x":
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        subckt = nets.pop()
+        if subckt == "opamp1":
+            return {words[0]}
+        devices[words[0]] = set(nets)
+
+    owners = {name for name, nets in devices.items()
+              if nets & OPAMP1_PORTS or any(net.startswith("xamp_") for net in nets)}
+    if not owners:
+        raise ValueError("no device of the core touches opamp1's pins")
+    grown = True
+    while grown:
+        internal = set().union(*(devices[name] for name in owners)) - ports
+        more = {name for name, nets in devices.items() if name not in owners and nets & internal}
+        owners |= more
+        grown = bool(more)
+    return owners
+
+
+def opamp1_noise_share(noise, owners):
+    """Fraction of the core's output noise power that opamp1's own devices make."""
+    total, parts = noise
+    mine = 0.0
+    for path, rms in parts:
+        names = path.split(".")
+        if len(names) > 1 and names[0] == CORE and names[1] in owners:
+            mine += rms ** 2
+    if mine == 0:
+        raise ValueError("no noise part belongs to opamp1")
+    return float(mine / total ** 2)
+
+
 # BLOCK FIGURES
 
 def figures(raw, mismatch):
@@ -323,4 +411,8 @@ def figures(raw, mismatch):
     flat["input_noise_psd"] = white
     flat["input_noise_corner_hz"] = corner
     side["input_noise_nv"] = float(np.sqrt(white) * 1e9)
+    share = float(raw["opamp1_noise_share"])
+    if not 0 < share < 1:
+        raise ValueError(f"opamp1's noise share {share:.4g} is not a fraction")
+    side["opamp1_noise_share"] = share
     return flat, side

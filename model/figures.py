@@ -35,6 +35,25 @@ def sweep(blocks, levels_dbfs=spectrum.SWEEP_DBFS, samples=SAMPLES, settle=SETTL
                              spectrum.BAND_HZ, frequency) for level in levels_dbfs]
 
 
+def noise_cost_db(blocks, sndr_db, share, level_dbfs=TONE_DBFS, samples=SAMPLES):
+    """SNDR lost to a share of the input-referred noise, against a record's in-band error power.
+
+    Both powers are referred to full scale. The error power follows from the tone's power and the
+    record's SNDR. The share's power is the model's input noise, white level and 1/f corner,
+    integrated from the record's lowest band bin to the band edge, where the loop passes the
+    input at unity gain.
+    """
+    if not 0 <= share <= 1:
+        raise ValueError(f"a noise share of {share} is not a fraction")
+    low, band = 2 * blocks.fs / samples, spectrum.BAND_HZ
+    noise = blocks.input_noise_psd * (band - low + blocks.input_noise_corner_hz * np.log(band / low))
+    part = share * noise / blocks.full_scale_v ** 2
+    error = 10 ** (level_dbfs / 10) / 2 * 10 ** (-sndr_db / 10)
+    if part >= error:
+        raise ValueError("the noise share is larger than the whole in-band error")
+    return float(10 * np.log10(error / (error - part)))
+
+
 def corner_figures(blocks, samples=SAMPLES, settle=SETTLE, seed=1):
     worst_tone, sndr = spectrum.worst(tone_sndrs(blocks, samples=samples, settle=settle, seed=seed))
     _, late_sndr = spectrum.worst(tone_sndrs(blocks.later(ELD_T), samples=samples, settle=settle, seed=seed))

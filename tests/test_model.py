@@ -179,6 +179,34 @@ def test_jitter_noise_follows_the_main_dac_steps():
     assert sndr < quantization_db - 10
 
 
+# COST OF A NOISE SHARE
+# A -6 dBFS tone at 70 dB SNDR leaves 0.8^2 V^2 x 10^-0.6 / 2 x 10^-7 = 8.0376e-9 V^2 of in-band error. With
+# 2^16 samples the band runs from bin 2 (976.5625 Hz) to 250 kHz, 256 times higher.
+ERROR_V2 = 0.8 ** 2 * 10 ** -0.6 / 2 * 1e-7
+BAND_FROM_BIN_2 = 250e3 - 976.5625
+
+
+@pytest.mark.parametrize("share, expected_db", [(0.0, 0.0), (1.0, 3.0103), (0.5, 1.2494)])
+def test_noise_share_that_is_half_the_error_costs_3_db(share, expected_db):
+    blocks = dataclasses.replace(ideal(), input_noise_psd=ERROR_V2 / 2 / BAND_FROM_BIN_2)
+    assert figures.noise_cost_db(blocks, 70.0, share) == pytest.approx(expected_db, abs=1e-3)
+
+
+def test_noise_share_counts_the_flicker_corner():
+    corner = 20e3
+    flicker = dataclasses.replace(ideal(), input_noise_psd=1e-15, input_noise_corner_hz=corner)
+    white = dataclasses.replace(ideal(), input_noise_psd=1e-15 * (1 + corner * np.log(256) / BAND_FROM_BIN_2))
+    assert figures.noise_cost_db(flicker, 68.0, 0.4) == pytest.approx(figures.noise_cost_db(white, 68.0, 0.4), rel=1e-9)
+    assert figures.noise_cost_db(flicker, 68.0, 0.4) > figures.noise_cost_db(dataclasses.replace(flicker, input_noise_corner_hz=0), 68.0, 0.4)
+
+
+@pytest.mark.parametrize("share, sndr_db", [(1.2, 70.0), (-0.1, 70.0), (1.0, 80.0)])
+def test_noise_share_out_of_range_fails(share, sndr_db):
+    blocks = dataclasses.replace(ideal(), input_noise_psd=ERROR_V2 / BAND_FROM_BIN_2)
+    with pytest.raises(ValueError):
+        figures.noise_cost_db(blocks, sndr_db, share)
+
+
 # DELAYS AT THE LATCH
 
 def test_path_delays_of_the_ideal_loop_and_with_lags():

@@ -135,6 +135,7 @@ def synthetic_raw(int1_zero_hz=INT1["zero_hz"]):
         "timing": timing_rows(),
         "main_unit_ua": [MAIN_UNIT_UA * (1 + error) for error in UNIT_ERRORS],
         "comparator_mv": [threshold + offset for threshold, offset in zip(LADDER_MV, OFFSET_MV)],
+        "opamp1_noise_share": 0.2,
     }
 
 
@@ -559,6 +560,8 @@ GARBLED = {
     "u_inverted": lambda raw: negate(raw["summer"][0], slice(1, 5)),
     "direct_not_inverted": lambda raw: negate(raw["summer"][3], slice(1, 3)),
     "latch_not_inverted": lambda raw: negate(raw["summer"][0], slice(3, 5)),
+    "noise_share_above_one": lambda raw: raw.update(opamp1_noise_share=1.2),
+    "noise_share_nan": lambda raw: raw.update(opamp1_noise_share=float("nan")),
 }
 
 
@@ -580,13 +583,125 @@ def test_block_figures_reject_comparators_out_of_order():
 
 @pytest.mark.parametrize("key", [
     "trim_code", "ugf_error_pct", "input", "dac", "noise", "direct_unit_ua", "ladder_mv", "summer", "timing",
-    "main_unit_ua", "comparator_mv",
+    "main_unit_ua", "comparator_mv", "opamp1_noise_share",
 ])
 def test_block_figures_need_every_result(key):
     raw = synthetic_raw()
     del raw[key]
     with pytest.raises(KeyError):
         reduce(raw, mismatch=True)
+
+
+# OPAMP1'S NOISE SHARE
+
+# ngspice's integrated noise listing: the total, each device and each of its sources
+NOISE_LISTING = """inoise_total = 1.0e-04
+onoise_total = 4.358898944e-03
+onoise_total.m.xcore.x7.msky130_fd_pr__pfet_01v8_lvt = 3.000000000e-03
+onoise_total.m.xcore.x7.msky130_fd_pr__pfet_01v8_lvt.id = 2.900000000e-03
+onoise_total.m.xcore.x7.msky130_fd_pr__pfet_01v8_lvt.1overf = 7.000000000e-04
+onoise_total.m.xdacp1.msky130_fd_pr__nfet_01v8 = 2.000000000e-03
+onoise_total.m.xdacp1.msky130_fd_pr__nfet_01v8.id = 2.000000000e-03
+onoise_total_r.xcore.x9.x0.rbody = 2.000000000e-03
+onoise_total_r.xcore.x9.x0.rbody_thermal = 2.000000000e-03
+onoise_total_r.xcore.x9.x0.rbody_1overf = 0.000000000e+00
+onoise_total_r.xcore.x9.x0.rhead = 1.000000000e-03
+onoise_total_r.xcore.x9.x0.rhead_thermal = 1.000000000e-03
+onoise_total_r.xcore.x11.x0.rbody = 1.000000000e-03
+onoise_total_r.xcore.x11.x0.rbody_thermal = 1.000000000e-03
+"""
+
+# a flat core as extraction leaves it: opamp1's pins, one internal opamp1 net and a resistor chain
+# whose middle net has no name; the input resistor touches only the core's pins and an unnamed net
+FLAT_CORE = """.subckt integrator1_dac inp inn aop aon outp outn vgp vgn vcmo ib avdd avss
+X7 xamp_x1p vgp xamp_tail avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5
+X8 aop ib avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
+X9 net_1_2 aop avss sky130_fd_pr__res_high_po_1p41 l=20.5
+X10 net_1_2 xamp_cms avss sky130_fd_pr__res_high_po_1p41 l=20.5
+X11 net_3_4 inp avss sky130_fd_pr__res_high_po_1p41 l=20.5
+X12 net_3_4 vgp avss sky130_fd_pr__res_high_po_1p41 l=20.5
+X13 outp vgp
++ sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+C1 xamp_x1p avss 1f
+.ends
+"""
+
+HIERARCHICAL_CORE = """.subckt integrator1_dac inp inn aop aon outp outn vgp vgn vcmo ib avdd avss
+xamp vgp vgn aop aon vcmo ib avdd avss opamp1
+xnet inp inn vgp vgn outp outn avdd avss integrator1_network
+.ends integrator1_dac
+"""
+
+
+def test_noise_parts_keep_each_device_once(tmp_path):
+    path = tmp_path / "parts.txt"
+    path.write_text(NOISE_LISTING)
+    total, parts = model_blocks.read_noise_parts(path)
+    assert total == pytest.approx(19 ** 0.5 * 1e-3)
+    assert sorted(parts) == sorted([("xcore.x7", 3e-3), ("xdacp1", 2e-3), ("xcore.x9.x0", 2e-3),
+                                    ("xcore.x9.x0", 1e-3), ("xcore.x11.x0", 1e-3)])
+
+
+def test_noise_parts_must_add_up_to_the_total(tmp_path):
+    path = tmp_path / "parts.txt"
+    path.write_text(NOISE_LISTING.replace("onoise_total_r.xcore.x11.x0.rbody = 1.0", "onoise_total_r.xcore.x11.x0.rbody = 3.0"))
+    with pytest.raises(ValueError, match="add up"):
+        model_blocks.read_noise_parts(path)
+
+
+@pytest.mark.parametrize("listing", ["", "onoise_total = 5e-3\n", NOISE_LISTING.replace("onoise_total = ", "total = ")])
+def test_noise_parts_need_a_total_and_devices(tmp_path, listing):
+    path = tmp_path / "parts.txt"
+    path.write_text(listing)
+    with pytest.raises(ValueError):
+        model_blocks.read_noise_parts(path)
+
+
+def test_noise_parts_need_the_file(tmp_path):
+    with pytest.raises(OSError):
+        model_blocks.read_noise_parts(tmp_path / "missing.txt")
+
+
+def test_opamp1_devices_of_a_flat_core_follow_unnamed_nets():
+    assert model_blocks.opamp1_devices(FLAT_CORE) == {"x7", "x8", "x9", "x10"}
+
+
+def test_opamp1_devices_of_a_hierarchical_core_are_its_instance():
+    assert model_blocks.opamp1_devices(HIERARCHICAL_CORE) == {"xamp"}
+
+
+@pytest.mark.parametrize("netlist", [
+    FLAT_CORE.replace("integrator1_dac", "integrator2"),
+    FLAT_CORE.replace("xamp_", "xnet_").replace("aop", "outp").replace(" ib ", " vbp "),
+])
+def test_opamp1_devices_need_the_core_and_opamp1(netlist):
+    with pytest.raises(ValueError):
+        model_blocks.opamp1_devices(netlist)
+
+
+def test_opamp1_noise_share_is_a_power_fraction(tmp_path):
+    path = tmp_path / "parts.txt"
+    path.write_text(NOISE_LISTING)
+    noise = model_blocks.read_noise_parts(path)
+    owners = model_blocks.opamp1_devices(FLAT_CORE)
+    # x7 at 3 mV and both elements of x9 (2 and 1 mV) out of 19 mV^2; x11 and the DAC are not opamp1's
+    assert model_blocks.opamp1_noise_share(noise, owners) == pytest.approx((9 + 4 + 1) / 19)
+    assert model_blocks.opamp1_noise_share(noise, {"x11"}) == pytest.approx(1 / 19)
+
+
+def test_opamp1_noise_share_of_a_hierarchical_core():
+    noise = (2e-3, [("xcore.xamp.xm1", 1e-3), ("xcore.xnet.xr1p1.x0", 1e-3), ("xamp2.xm1", 1e-3)])
+    assert model_blocks.opamp1_noise_share(noise, {"xamp"}) == pytest.approx(0.25)
+
+
+def test_opamp1_noise_share_needs_a_part_of_opamp1():
+    with pytest.raises(ValueError):
+        model_blocks.opamp1_noise_share((2e-3, [("xcore.x11.x0", 1e-3)]), {"x7"})
+
+
+def test_block_figures_give_the_noise_share():
+    _, _, side = reduce(synthetic_raw())
+    assert side["opamp1_noise_share"] == pytest.approx(0.2)
 
 
 # MODEL AT DC
