@@ -245,16 +245,17 @@ def noise_fit(frequency, density):
 
 # OPAMP1'S NOISE SHARE
 
-NOISE_TOTAL = re.compile(r"^onoise_total\s*=\s*(\S+)$")
-NOISE_MOSFET = re.compile(r"^onoise_total\.m\.(\S+)\.msky130_fd_pr__\w+\s*=\s*(\S+)$")
-NOISE_RESISTOR = re.compile(r"^onoise_total_r\.(\S+)\.r\w+\s*=\s*(\S+)$")
+NOISE_TOTAL = re.compile(r"^inoise_total\s*=\s*(\S+)$")
+NOISE_MOSFET = re.compile(r"^inoise_total\.m\.(\S+)\.msky130_fd_pr__\w+\s*=\s*(\S+)$")
+NOISE_RESISTOR = re.compile(r"^inoise_total_r\.(\S+)\.r\w+\s*=\s*(\S+)$")
+NOISE_TOP_RESISTOR = re.compile(r"^inoise_total_(r\w+)\s*=\s*(\S+)$")
 NOISE_SOURCE = re.compile(r"_(thermal|1overf)\s*=")
 CORE = "xcore"
 OPAMP1_PORTS = {"aop", "aon", "ib", "vcmo"}  # the core's pins that only opamp1 uses
 
 
 def read_noise_parts(path):
-    """Total output noise and each device's share of it, from ngspice's integrated noise listing.
+    """Total input-referred noise and each device's part of it, from ngspice's integrated noise listing.
 
     Returns the total and a list of (instance path, rms volts), one entry for each transistor and
     each resistor element. The parts must add up in power to the total, so that a device kind
@@ -267,14 +268,14 @@ def read_noise_parts(path):
             total = float(match.group(1))
         elif NOISE_SOURCE.search(line):
             continue
-        elif match := NOISE_MOSFET.match(line) or NOISE_RESISTOR.match(line):
+        elif match := NOISE_MOSFET.match(line) or NOISE_RESISTOR.match(line) or NOISE_TOP_RESISTOR.match(line):
             parts.append((match.group(1).lower(), float(match.group(2))))
     if total is None or not parts:
         raise ValueError(f"{path}: no total output noise or no device parts")
     values = np.array([rms for _, rms in parts])
     if not np.all(np.isfinite(values)) or total <= 0:
         raise ValueError(f"{path}: noise values that are not finite and positive")
-    if abs(np.sum(values ** 2) / total ** 2 - 1) > 0.01:
+    if abs(np.sum(values ** 2) / total ** 2 - 1) > 1e-6:
         raise ValueError(f"{path}: the device parts add up to {np.sqrt(np.sum(values ** 2)):.4g} V, "
                          f"not the total {total:.4g} V")
     return total, parts
@@ -317,7 +318,7 @@ def opamp1_devices(netlist):
 
 
 def opamp1_noise_share(noise, owners):
-    """Fraction of the core's output noise power that opamp1's own devices make."""
+    """Fraction of the input-referred noise power that opamp1's own devices make."""
     total, parts = noise
     mine = 0.0
     for path, rms in parts:

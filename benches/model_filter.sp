@@ -74,7 +74,7 @@ setplot previous
 wrdata model_noise.dat onoise_spectrum
 
 * NOISE OF EACH DEVICE IN THE BAND
-* integrated from 10 kHz to the band edge, for opamp1's own share
+* input-referred, integrated from 10 kHz to the band edge, for opamp1's own share
 noise v(x1p, x1n) vinp dec 5 10k 250k 1
 print all > model_noise_parts.txt
 .endc

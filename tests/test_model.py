@@ -200,11 +200,16 @@ def test_noise_share_counts_the_flicker_corner():
     assert figures.noise_cost_db(flicker, 68.0, 0.4) > figures.noise_cost_db(dataclasses.replace(flicker, input_noise_corner_hz=0), 68.0, 0.4)
 
 
-@pytest.mark.parametrize("share, sndr_db", [(1.2, 70.0), (-0.1, 70.0), (1.0, 80.0)])
+@pytest.mark.parametrize("share, sndr_db", [(1.2, 70.0), (-0.1, 70.0), (1.0, 70.0), (1.0, 80.0)])
 def test_noise_share_out_of_range_fails(share, sndr_db):
-    blocks = dataclasses.replace(ideal(), input_noise_psd=ERROR_V2 / BAND_FROM_BIN_2)
+    blocks = dataclasses.replace(ideal(), input_noise_psd=1.01 * ERROR_V2 / BAND_FROM_BIN_2)
     with pytest.raises(ValueError):
         figures.noise_cost_db(blocks, sndr_db, share)
+
+
+def test_noise_share_just_below_the_error_is_finite():
+    blocks = dataclasses.replace(ideal(), input_noise_psd=1.01 * ERROR_V2 / BAND_FROM_BIN_2)
+    assert figures.noise_cost_db(blocks, 70.0, 0.98) == pytest.approx(10 * np.log10(1 / (1 - 0.98 * 1.01)), rel=1e-6)
 
 
 # DELAYS AT THE LATCH

@@ -595,20 +595,24 @@ def test_block_figures_need_every_result(key):
 # OPAMP1'S NOISE SHARE
 
 # ngspice's integrated noise listing: the total, each device and each of its sources
-NOISE_LISTING = """inoise_total = 1.0e-04
-onoise_total = 4.358898944e-03
-onoise_total.m.xcore.x7.msky130_fd_pr__pfet_01v8_lvt = 3.000000000e-03
-onoise_total.m.xcore.x7.msky130_fd_pr__pfet_01v8_lvt.id = 2.900000000e-03
-onoise_total.m.xcore.x7.msky130_fd_pr__pfet_01v8_lvt.1overf = 7.000000000e-04
-onoise_total.m.xdacp1.msky130_fd_pr__nfet_01v8 = 2.000000000e-03
-onoise_total.m.xdacp1.msky130_fd_pr__nfet_01v8.id = 2.000000000e-03
-onoise_total_r.xcore.x9.x0.rbody = 2.000000000e-03
-onoise_total_r.xcore.x9.x0.rbody_thermal = 2.000000000e-03
-onoise_total_r.xcore.x9.x0.rbody_1overf = 0.000000000e+00
-onoise_total_r.xcore.x9.x0.rhead = 1.000000000e-03
-onoise_total_r.xcore.x9.x0.rhead_thermal = 1.000000000e-03
-onoise_total_r.xcore.x11.x0.rbody = 1.000000000e-03
-onoise_total_r.xcore.x11.x0.rbody_thermal = 1.000000000e-03
+NOISE_LISTING = """inoise_total = 5.000000000e-06
+onoise_total = 1.0e-03
+onoise_total.m.xcore.x7.msky130_fd_pr__pfet_01v8_lvt = 6.000000000e-04
+inoise_total.m.xcore.x7.msky130_fd_pr__pfet_01v8_lvt = 3.000000000e-06
+inoise_total.m.xcore.x7.msky130_fd_pr__pfet_01v8_lvt.id = 2.900000000e-06
+inoise_total.m.xcore.x7.msky130_fd_pr__pfet_01v8_lvt.1overf = 7.000000000e-07
+inoise_total.m.xdacp1.msky130_fd_pr__nfet_01v8 = 2.000000000e-06
+inoise_total.m.xdacp1.msky130_fd_pr__nfet_01v8.id = 2.000000000e-06
+inoise_total_r.xcore.x9.x0.rbody = 2.000000000e-06
+inoise_total_r.xcore.x9.x0.rbody_thermal = 2.000000000e-06
+inoise_total_r.xcore.x9.x0.rbody_1overf = 0.000000000e+00
+inoise_total_r.xcore.x9.x0.rhead = 1.000000000e-06
+inoise_total_r.xcore.x9.x0.rhead_thermal = 1.000000000e-06
+inoise_total_r.xcore.x11.x0.rbody = 1.000000000e-06
+inoise_total_r.xcore.x11.x0.rbody_thermal = 1.000000000e-06
+inoise_total_rsum_inp = 2.449489743e-06
+inoise_total_rsum_inp_thermal = 2.449489743e-06
+inoise_total_rsum_inp_1overf = 0.000000000e+00
 """
 
 # a flat core as extraction leaves it: opamp1's pins, one internal opamp1 net and a resistor chain
@@ -617,7 +621,8 @@ FLAT_CORE = """.subckt integrator1_dac inp inn aop aon outp outn vgp vgn vcmo ib
 X7 xamp_x1p vgp xamp_tail avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5
 X8 aop ib avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
 X9 net_1_2 aop avss sky130_fd_pr__res_high_po_1p41 l=20.5
-X10 net_1_2 xamp_cms avss sky130_fd_pr__res_high_po_1p41 l=20.5
+X10 net_1_2 net_2_3 avss sky130_fd_pr__res_high_po_1p41 l=20.5
+X14 net_2_3 xamp_cms avss sky130_fd_pr__res_high_po_1p41 l=20.5
 X11 net_3_4 inp avss sky130_fd_pr__res_high_po_1p41 l=20.5
 X12 net_3_4 vgp avss sky130_fd_pr__res_high_po_1p41 l=20.5
 X13 outp vgp
@@ -637,19 +642,26 @@ def test_noise_parts_keep_each_device_once(tmp_path):
     path = tmp_path / "parts.txt"
     path.write_text(NOISE_LISTING)
     total, parts = model_blocks.read_noise_parts(path)
-    assert total == pytest.approx(19 ** 0.5 * 1e-3)
-    assert sorted(parts) == sorted([("xcore.x7", 3e-3), ("xdacp1", 2e-3), ("xcore.x9.x0", 2e-3),
-                                    ("xcore.x9.x0", 1e-3), ("xcore.x11.x0", 1e-3)])
+    assert total == pytest.approx(5e-6)
+    expected = sorted([("xcore.x7", 3e-6), ("xdacp1", 2e-6), ("xcore.x9.x0", 2e-6), ("xcore.x9.x0", 1e-6),
+                       ("xcore.x11.x0", 1e-6), ("rsum_inp", 6 ** 0.5 * 1e-6)])
+    assert [name for name, _ in sorted(parts)] == [name for name, _ in expected]
+    assert [rms for _, rms in sorted(parts)] == pytest.approx([rms for _, rms in expected], rel=1e-9)
 
 
-def test_noise_parts_must_add_up_to_the_total(tmp_path):
+@pytest.mark.parametrize("change", [
+    ("inoise_total_r.xcore.x11.x0.rbody = 1.0", "inoise_total_r.xcore.x11.x0.rbody = 3.0"),
+    ("inoise_total_r.xcore.x11.x0.rbody = 1.000000000e-06\n", ""),
+    ("inoise_total_rsum_inp = 2.449489743e-06\n", ""),
+], ids=["part_too_large", "part_missing", "top_level_part_missing"])
+def test_noise_parts_must_add_up_to_the_total(tmp_path, change):
     path = tmp_path / "parts.txt"
-    path.write_text(NOISE_LISTING.replace("onoise_total_r.xcore.x11.x0.rbody = 1.0", "onoise_total_r.xcore.x11.x0.rbody = 3.0"))
+    path.write_text(NOISE_LISTING.replace(*change))
     with pytest.raises(ValueError, match="add up"):
         model_blocks.read_noise_parts(path)
 
 
-@pytest.mark.parametrize("listing", ["", "onoise_total = 5e-3\n", NOISE_LISTING.replace("onoise_total = ", "total = ")])
+@pytest.mark.parametrize("listing", ["", "inoise_total = 5e-6\n", NOISE_LISTING.replace("inoise_total = ", "total = ")])
 def test_noise_parts_need_a_total_and_devices(tmp_path, listing):
     path = tmp_path / "parts.txt"
     path.write_text(listing)
@@ -663,7 +675,7 @@ def test_noise_parts_need_the_file(tmp_path):
 
 
 def test_opamp1_devices_of_a_flat_core_follow_unnamed_nets():
-    assert model_blocks.opamp1_devices(FLAT_CORE) == {"x7", "x8", "x9", "x10"}
+    assert model_blocks.opamp1_devices(FLAT_CORE) == {"x7", "x8", "x9", "x10", "x14"}
 
 
 def test_opamp1_devices_of_a_hierarchical_core_are_its_instance():
@@ -684,9 +696,9 @@ def test_opamp1_noise_share_is_a_power_fraction(tmp_path):
     path.write_text(NOISE_LISTING)
     noise = model_blocks.read_noise_parts(path)
     owners = model_blocks.opamp1_devices(FLAT_CORE)
-    # x7 at 3 mV and both elements of x9 (2 and 1 mV) out of 19 mV^2; x11 and the DAC are not opamp1's
-    assert model_blocks.opamp1_noise_share(noise, owners) == pytest.approx((9 + 4 + 1) / 19)
-    assert model_blocks.opamp1_noise_share(noise, {"x11"}) == pytest.approx(1 / 19)
+    # x7 at 3 uV and both elements of x9 (2 and 1 uV) out of 25 uV^2; x11, the DAC and the bench are not opamp1's
+    assert model_blocks.opamp1_noise_share(noise, owners) == pytest.approx((9 + 4 + 1) / 25)
+    assert model_blocks.opamp1_noise_share(noise, {"x11"}) == pytest.approx(1 / 25)
 
 
 def test_opamp1_noise_share_of_a_hierarchical_core():

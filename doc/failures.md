@@ -30,6 +30,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **1 mV decisions inverted at ff_hot.** The StrongARM tail kick on the 65 fF preamp outputs exceeded the signal. A 60 fF MIM on each output, with the loads cut to 24 kOhm and the tail raised to 3 I_u, keeps the time constant and swamps the kick.
 - **Summing-node pole of 1.03 ns at ss_hot** with W=30 inputs. Inputs of W=26 L=0.8 give 0.91 ns.
 - **Comparator offset of 8.7 mV sigma** against the plan's 5 mV. The latch's input pair was lvt, which at the preamp's 0.31 V output CM has about 1 V of overdrive, so the latch's first phase had a gain near 1 and the mismatch of its cross-coupled PMOS reached the input divided only by the preamp's gain of 1.7. The latch pair is now regular Vt, its tail W = 8 so that it still decides within 2 ns at ss_cold (1.94 ns), and the kick-cancelling MIMs are 1.55 um square. comparator_offset gives 6.37 mV sigma over its 30 samples at tt (CI 2026-12-21b).
+- **A half-unit preamp bias leg cost direct delay.** The comparator draws 60.07 uA at tt against the plan's 60 uA, most of it the preamp tails (9 I_u) and their reference leg (I_u). A reference leg of half a unit, with the mirror's finger width kept so that the tails stay at 4.5 I_u, gave 56.87 uA, but direct_delay_t at ss_hot rose from 0.5673 to 0.5693 T against 0.57 T (loop_delay hand runs of 2026-12-21). The bias node then has half its transconductance, so it recovers more slowly from the kick of the tails' drains. A 30 x 30 um MIM on that node took back only half of the rise (0.5684 T). The leg stays a full unit, and the current stays open against the plan.
 - **Regular-Vt preamp pairs left the tails out of saturation.** The preamp's four lvt input devices now set most of the offset (about 3 mV of Vt mismatch each). Regular Vt would halve that, but with the summing node at 0.47 to 0.56 V the tails were 52 to 65 mV short of saturation at ss_cold (headroom, hand run of 2026-12-21), so the pairs stay lvt. Larger summing-side devices load the summing node, and larger reference-side devices load the preamp outputs. Either costs direct delay, which stands at 0.567 T at ss_hot against 0.57 T (CI 2026-12-21b).
 
 
