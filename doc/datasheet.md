@@ -139,7 +139,7 @@ The curves are drawn by `doc/plots.py` from the model's block figures of the run
 
 The model (`model/`) simulates the loop in continuous time, period by period, with the linear part as one state-space system discretised exactly between the clock events. It carries each integrator's measured transfer function (a fit of the trimmed replica's .ac, op-amp included), the summer's measured weights and pole, the comparator preamplifier's pole, each comparator's threshold with its offset, the main DAC's unit currents under DWA, each DAC's measured switching time, 5 ps rms of clock jitter and the input-referred noise of integrator1. The block figures are simulated at the corner by the model bench itself; the DAC units and the comparators carry one mismatch sample (seed 1).
 
-ngspice has no periodic noise analysis, so the noise is an estimate: the input-referred density of the replica integrator1 (R1, opamp1, the DAC unit copies and the CM sources) from .noise, injected as seeded noise. Noise of integrator2 and of the summing node is shaped by the loop and left out. The model does not carry the quantization error that leaks back into a 25 Ohm source through Ru, nor the direct DAC's unit mismatch.
+ngspice has no periodic noise analysis, so the noise is an estimate: the input-referred density of the replica integrator1 (R1, opamp1, the DAC unit copies and the CM sources) from .noise, injected as seeded noise. Noise of integrator2 and of the summing node is shaped by the loop and left out. A second .noise run lists each device's part of the input-referred noise from 10 kHz to 250 kHz, and the bench prints opamp1's own share of it and the SNDR that this share costs on the worst tone, against the tone's in-band error power (the opamp1_noise row). The model does not carry the quantization error that leaks back into a 25 Ohm source through Ru, nor the direct DAC's unit mismatch.
 
 ## DWA logic
 
