@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by readers who had only the requirements and the plan.
 They worked concrete cases by hand and with small behavioural loop models. A second reading of the plan
 added four cases (R1 to R4 below). The first transistor-level cut was then read as netlists and run again,
-and the changed plan (loop delay, drawn core, offset and CI time) was read once more, which added R5 to R17. R18 to R20 came from the behavioural model's runs, not from a reading, and a review of the coefficient change and the model bench, by a reader who had no part in them, added R21 to R25. A review of the comparator mend and the bench speed-ups, by a reader who had no part in them, added R26 to R28. Every fix is now part of the plan. The last column names the run that
+and the changed plan (loop delay, drawn core, offset and CI time) was read once more, which added R5 to R17. R18 to R20 came from the behavioural model's runs, not from a reading, and a review of the coefficient change and the model bench, by a reader who had no part in them, added R21 to R25. A review of the comparator mend and the bench speed-ups, by a reader who had no part in them, added R26 to R28. R29 to R43 are the cases of the review of the model, the logic and the drawn core, entered here as the work that covers each of them lands. A review of the opamp1 noise share, by a reader who had no part in it, added R44 to R46. Every fix is now part of the plan. The last column names the run that
 covers the case, or the part that will carry it while that part is not built; such parts stand in
 ``signoff/pending``.
 
@@ -197,8 +197,10 @@ covers the case, or the part that will carry it while that part is not built; su
      - serious
      - As R9, and 13 loop transients in CI.
      - CI prints the slowest loop transient's CPU time. On the extracted core dc_code took 2.35 CPU-s a
-       period at ss_cold and 3.59 at ff_cold in the CI run of 2026-12-21, and the whole run 36 minutes,
-       which stands in ``signoff/pending`` as ``ci_time``.
+       period at ss_cold and 3.59 at ff_cold in the CI run of 2026-12-21, and the whole run 36 minutes.
+       CI 2026-12-21c ran its slowest loop transient at 0.91 CPU-s a period and the whole run in
+       12.1 minutes, on a machine that runs the same loop about five times faster than that of
+       CI 2026-12-21b (4.36 CPU-s a period, 57.5 minutes).
    * - R16
      - Only the direct path's delay was to be measured. The c1 and c2 paths add each op-amp's lag, so no
        single solved delay fits every path at every corner.
@@ -295,3 +297,23 @@ covers the case, or the part that will carry it while that part is not built; su
      - minor
      - The entry states the figure against the plan's 60 uA without a cause.
      - ``thresholds`` at tt.
+   * - R44
+     - The opamp1 noise share was taken from the output-referred listing at x1, which weights each
+       frequency by the integrator's gain, so the low end of the band counted most. At ss_hot it read
+       5.78 % where the input-referred listing gives 4.53 %.
+     - minor
+     - The share comes from the input-referred listing, the form in which the model injects the noise.
+     - Row ``opamp1_noise`` of the model bench at every corner.
+   * - R45
+     - The noise listing's parser dropped the bench's own top-level resistors (``inoise_total_rsum_inp``
+       and the like), and the 1 % tolerance on the parts' sum let that pass.
+     - minor
+     - Top-level resistors are read, and the parts must add up to the total within 1e-6.
+     - Unit tests with a part missing, inside a subcircuit and at the top level.
+   * - R46
+     - The tests passed on copies with the sum check one-sided, the growth through unnamed nets switched
+       off, and the cost's boundary moved to twice the error.
+     - minor
+     - Tests for a shortfall, for a resistor chain whose middle segment touches only unnamed nets, and
+       for a noise part 1 % above the error.
+     - The tests fail on each of those copies.

@@ -20,7 +20,7 @@ The loop filter is feed-forward. The input is fed forward to the summing node, s
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) lists every row with its minimum, typical and maximum over the corners, and its curves. The main figures are below, all from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-21, the second of that day and the first with the mended comparator (CI 2026-12-21b: 57.5 minutes on 8 cores, ending SIGNOFF OPEN, exit 0, with the open items all listed in `signoff/pending`). "Model" rows come from the behavioural model, whose block figures the model bench simulates at the same corner in the same run; "extracted" means that the bench holds the drawn core integrator1_dac as its extracted netlist. signoff's own table labels every row of `ctdsm.toml` "on the schematic"; the cell list of each run (`build/signoff/ctdsm/spec/BENCH/*/cells.spice`) shows the core there as extracted by Magic.
+The datasheet (`doc/datasheet.md`) lists every row with its minimum, typical and maximum over the corners, and its curves. The main figures are below, all from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-21, the third of that day (CI 2026-12-21c: 12.1 minutes on 8 cores, ending SIGNOFF OPEN, exit 0, with the open items all listed in `signoff/pending`). Its circuit is that of the day's second run (CI 2026-12-21b), whose values it gave again to the last printed digit, and it adds the opamp1_noise row. "Model" rows come from the behavioural model, whose block figures the model bench simulates at the same corner in the same run; "extracted" means that the bench holds the drawn core integrator1_dac as its extracted netlist. signoff's own table labels every row of `ctdsm.toml` "on the schematic"; the cell list of each run (`build/signoff/ctdsm/spec/BENCH/*/cells.spice`) shows the core there as extracted by Magic.
 
 | Row | Limit | Figure over the five corners | From |
 |---|---|---|---|
@@ -35,9 +35,10 @@ The datasheet (`doc/datasheet.md`) lists every row with its minimum, typical and
 | pm1, ugf1: opamp1 in its integrator load | at least 55 deg, 48 MHz | 66.1 to 79.5 deg, 55.4 to 130 MHz | extracted |
 | dwa_tb, dwa_reset: failures, checked cycles, unknown outputs | 0, at least 10000, 0 | 0, 12000, 0 | logic |
 | dwa_flow: route violations; setup and hold slack, slow and fast, 5 % derate | 0; at least 0 ns | 0; 4.85 and 1.27 ns slow, 10.07 and 0.42 ns fast | logic |
+| opamp1_noise: SNDR lost to opamp1's own share of the input noise, worst tone | at most 0.5 dB | 0.037 to 0.049 dB | model |
 | comparator_offset (a budget of the plan): sigma of 30 samples at tt | at most 5 mV | 6.37 mV, not met | schematic |
 
-Every row of the specification is met. The model's SNDR is that of one mismatch sample (seed 1) of the DAC units and comparators. The comparator offsets (6.37 mV sigma against a 73 mV threshold spacing at the summing node) put harmonics in the band that the loop suppresses only by its in-band NTF, so the SNDR depends on the sample: with the offsets of each of the 30 comparator_offset samples in place of its own (`make offset-spread`, `doc/runs/offset_spread.log`), the model gives 64.1 to 69.4 dB at tt (median 67.0, none below 64) and 62.0 to 67.0 dB at ss_hot (median 64.7, 11 of 30 below 64). The offset stays in `signoff/pending` against the plan's 5 mV, with the other open items, which CI prints. The model's own path delays agree with the transistor bench loop_delay within 0.012 T (direct path) and 0.002 T (main path) at every corner (datasheet). The slowest loop transient took 4.36 CPU-s a period (agreement at ff_cold, 964 CPU-s in all) and the slowest model run 293 CPU-s for one corner, block simulations included, both under the load of the whole CI run.
+Every row of the specification is met. The model's SNDR is that of one mismatch sample (seed 1) of the DAC units and comparators. The comparator offsets (6.37 mV sigma against a 73 mV threshold spacing at the summing node) put harmonics in the band that the loop suppresses only by its in-band NTF, so the SNDR depends on the sample: with the offsets of each of the 30 comparator_offset samples in place of its own (`make offset-spread`, `doc/runs/offset_spread.log`), the model gives 64.1 to 69.4 dB at tt (median 67.0, none below 64) and 62.0 to 67.0 dB at ss_hot (median 64.7, 11 of 30 below 64). The offset stays in `signoff/pending` against the plan's 5 mV, with the other open items, which CI prints. The model's own path delays agree with the transistor bench loop_delay within 0.012 T (direct path) and 0.002 T (main path) at every corner (datasheet). In CI 2026-12-21c the slowest loop transient took 0.91 CPU-s a period (201 CPU-s in all) and the slowest model run 51 CPU-s for one corner, block simulations included, both under the load of the whole run. Machines of the same kind differ a lot in speed: CI 2026-12-21b ran the same loop at 4.36 CPU-s a period and took 57.5 minutes, with model runs of up to 293 CPU-s.
 
 ## The drawn core
 
