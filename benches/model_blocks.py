@@ -271,7 +271,7 @@ def read_noise_parts(path):
         elif match := NOISE_MOSFET.match(line) or NOISE_RESISTOR.match(line) or NOISE_TOP_RESISTOR.match(line):
             parts.append((match.group(1).lower(), float(match.group(2))))
     if total is None or not parts:
-        raise ValueError(f"{path}: no total output noise or no device parts")
+        raise ValueError(f"{path}: no total input noise or no device parts")
     values = np.array([rms for _, rms in parts])
     if not np.all(np.isfinite(values)) or total <= 0:
         raise ValueError(f"{path}: noise values that are not finite and positive")

@@ -300,7 +300,8 @@ covers the case, or the part that will carry it while that part is not built; su
    * - R44
      - The opamp1 noise share was taken from the output-referred listing at x1, which weights each
        frequency by the integrator's gain, so the low end of the band counted most. At ss_hot it read
-       5.78 % where the input-referred listing gives 4.53 %.
+       5.78 % in the clean-clone run of that first version, where CI 2026-12-21c, on the input-referred
+       listing, gives 4.53 %.
      - minor
      - The share comes from the input-referred listing, the form in which the model injects the noise.
      - Row ``opamp1_noise`` of the model bench at every corner.

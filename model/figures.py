@@ -45,7 +45,7 @@ def noise_cost_db(blocks, sndr_db, share, level_dbfs=TONE_DBFS, samples=SAMPLES)
     """
     if not 0 <= share <= 1:
         raise ValueError(f"a noise share of {share} is not a fraction")
-    low, band = 2 * blocks.fs / samples, spectrum.BAND_HZ
+    low, band = spectrum.FIRST_BIN * blocks.fs / samples, spectrum.BAND_HZ
     noise = blocks.input_noise_psd * (band - low + blocks.input_noise_corner_hz * np.log(band / low))
     part = share * noise / blocks.full_scale_v ** 2
     error = 10 ** (level_dbfs / 10) / 2 * 10 ** (-sndr_db / 10)

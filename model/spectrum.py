@@ -4,6 +4,7 @@ from .loop import levels
 
 BAND_HZ = 250e3
 TONES_HZ = (45e3, 47.5e3, 50e3, 52.5e3, 55e3)
+FIRST_BIN = 2  # Hann spreads DC over bins 0 and 1
 SWEEP_DBFS = tuple(range(-80, 1, 10))
 
 
@@ -34,7 +35,7 @@ def sndr_db(codes, fs, band_hz, f_in):
     tone, last = band_bins(wave.size, fs, band_hz, f_in)
     power = np.abs(np.fft.rfft((wave - wave.mean()) * np.hanning(wave.size + 1)[:-1])) ** 2
     in_band = np.zeros(power.size, dtype=bool)
-    in_band[2:last + 1] = True
+    in_band[FIRST_BIN:last + 1] = True
     in_band[tone - 1:tone + 2] = False
     signal = power[tone - 1:tone + 2].sum()
     noise = power[in_band].sum()
