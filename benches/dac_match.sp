@@ -1,11 +1,15 @@
 DAC unit current mismatch through the core's retimes, one sample
+.include core_bias.inc
 
-* SUPPLIES AND BIAS
+* SUPPLIES
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-vref vref 0 0.4
-vib2 ib2 0 0.9
-xbias avdd 0 vref vbn vbnc vbp vbpc vcmo ib1 ib2 bias
+
+* BIAS FROM BENCH SOURCES
+* The values that the bias cell gives at this corner (make core-bias), so that the bench holds the
+* drawn core alone. A unit's error against the array's mean does not depend on the bias cell's own
+* mismatch, which moves every unit alike.
+xsrc vbn vbnc vbp vbpc vcmo ib1 vg2 vsum found 0 core_bias
 
 * CORE WITH ITS NODES HELD
 * vgp and vgn are held at VG1 and every other current into vgp stays the same across the run, so each
@@ -32,7 +36,7 @@ vu5 u5 0 pwl(0 0 220.75n 0 220.85n {dvdd} 252n {dvdd} 252.1n 0)
 vu6 u6 0 pwl(0 0 252n 0 252.1n {dvdd} 283.25n {dvdd} 283.35n 0)
 
 .control
-save i(vgpin)
+save i(vgpin) v(found)
 tran 0.5n 300n 0 0.5n
 * window of each code: 10 ns after its falling edge to 1.5 ns before the next
 * A failed measure would leave i_unit at 1 A, which no row can pass.
@@ -47,6 +51,8 @@ while k < 7
   let units[k] = i_none - i_unit
   let k = k + 1
 end
+* A corner missing from the table leaves found at 0, and the division voids the run.
+let table_found = 1 / v(found)[0]
 let average = mean(units)
 let unit_error_pct = (units[0] - average) / average * 100
 let unit_current_ua = units[0] * 1e6
