@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all cells layout layout-png test pytest signoff transfer crossed dwa-short-delay offset-spread clock clean
+.PHONY: all cells layout layout-png test pytest signoff transfer crossed dwa-short-delay offset-spread tone core-bias clock clean
 
 all: cells dwa layout
 
@@ -39,6 +39,7 @@ CROSSED := ss_cold_hv,ff_hot_lv,ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot
 CROSSED_BENCHES := opamp1_loop opamp2_loop vtoi_loop startup dac_compliance clkbuf_duty dwa_cosim_check \
 	summer_check headroom loop_delay thresholds
 JOBS ?= 4
+comma := ,
 
 # dc_code adds the trim residue at each crossed corner; its loop transients take another 70 CPU-min.
 crossed: all
@@ -49,6 +50,23 @@ crossed: all
 	{ echo "# Written by make crossed on $$(date -u +%F)"; \
 	  signoff sim signoff/crossed/corners.toml dc_code --corner $(CROSSED) --at vin_dc=0.4 \
 		-j $(JOBS) --out build/crossed_trim 2>&1; } | tee doc/runs/crossed_trim.log
+
+# The whole loop on transistors with a -6 dBFS tone at 46.875 kHz at every locked corner, two records of
+# 2048 periods each (so 4096 in all) at the same time, and the model beside it (benches/tone.py). About
+# 30 to 40 minutes on 8 cores of the faster machine; each corner runs two ngspice processes.
+TONE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+TONE_JOBS ?= 5
+tone: all
+	@mkdir -p doc/runs
+	{ echo "# Written by make tone on $$(date -u +%F)"; \
+	  signoff sim signoff/tone/tone.toml tone --corner $(TONE_CORNERS) --samples 0 -j $(TONE_JOBS) \
+		--out build/tone 2>&1; \
+	  $(PYTHON) benches/tone_table.py build/tone/spec/tone $(subst $(comma), ,$(TONE_CORNERS)) 2>&1; } \
+	  | tee doc/runs/tone.log
+
+# The drawn core's bench sources, from the bias cell at each locked corner (benches/core_bias.inc).
+core-bias: all
+	$(PYTHON) benches/core_bias.py --out build/core_bias
 
 dwa-short-delay: all
 	@mkdir -p doc/runs

@@ -12,7 +12,9 @@ import dc_code_post
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
-DEFAULTS = {"vin_dc": 0.4, "cm_in": 0.70, "vref_dc": 0.400, "dwa_delay": 7.28e-9, "trim_code": 3}
+# vin_amp and vin_hz are the tone of the tone bench, which the loop deck shares; dc_code sets none.
+DEFAULTS = {"vin_dc": 0.4, "cm_in": 0.70, "vref_dc": 0.400, "dwa_delay": 7.28e-9, "trim_code": 3,
+            "vin_amp": 0.0, "vin_hz": 46875.0}
 LOOP_PERIODS = 221
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -27,31 +29,32 @@ def parameters(environ):
     return values
 
 
-def inline(text, folder, depth=0):
-    """Inline the project's .include files, each found against its own folder or the project root."""
+def inline(text, folder, depth=0, search=()):
+    """Inline the project's .include files, each found against its own folder, the project root or
+    a folder of the search list (a run folder with generated sources)."""
     if depth > 8:
         raise ValueError("includes nested too deep")
 
     def expand(match):
         name = match.group(1).strip("'\"")
-        for base in (folder, ROOT):
-            path = (base / name).resolve()
+        for base in (folder, ROOT, *search):
+            path = (Path(base) / name).resolve()
             if path.is_file():
-                return inline(path.read_text(), path.parent, depth + 1)
+                return inline(path.read_text(), path.parent, depth + 1, search)
         raise FileNotFoundError(f"{name}, included from {folder}")
 
     text = re.sub(r"(?im)^\.include\s+(\S+)[^\n]*$", expand, text)
     return text.replace("$ROOT", str(ROOT))
 
 
-def compose(body_path, header, netlist, values):
+def compose(body_path, header, netlist, values, search=()):
     """The deck: its title, signoff's header and cells, the parameters signoff did not set, its body."""
     title, body = body_path.read_text().split("\n", 1)
     header_text = Path(header).read_text()
     given = set(re.findall(r"(?im)^\.param\s+(\w+)\s*=", header_text))
     params = "".join(f".param {name}={value:.12g}\n" for name, value in values.items() if name not in given)
     return (f"{title}\n.include {header}\n.include {netlist}\n{params}"
-            + inline(body, body_path.parent))
+            + inline(body, body_path.parent, search=search))
 
 
 def figures(text):

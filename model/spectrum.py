@@ -22,6 +22,16 @@ def band_bins(samples, fs, band_hz, f_in):
     return tone, last
 
 
+def _power(codes, fs, band_hz, f_in):
+    """Hann-windowed power spectrum of a code record, with the tone bin and the last band bin."""
+    wave = levels(codes)
+    if wave.ndim != 1 or wave.size < 64:
+        raise ValueError("a record needs at least 64 codes")
+    tone, last = band_bins(wave.size, fs, band_hz, f_in)
+    power = np.abs(np.fft.rfft((wave - wave.mean()) * np.hanning(wave.size + 1)[:-1])) ** 2
+    return power, tone, last
+
+
 def sndr_db(codes, fs, band_hz, f_in):
     """SNDR of a code record, Hann-windowed.
 
@@ -29,11 +39,7 @@ def sndr_db(codes, fs, band_hz, f_in):
     bin from 2 to the band edge, since Hann spreads DC over bins 0 and 1 and a coherent tone over
     three bins.
     """
-    wave = levels(codes)
-    if wave.ndim != 1 or wave.size < 64:
-        raise ValueError("sndr_db needs a record of at least 64 codes")
-    tone, last = band_bins(wave.size, fs, band_hz, f_in)
-    power = np.abs(np.fft.rfft((wave - wave.mean()) * np.hanning(wave.size + 1)[:-1])) ** 2
+    power, tone, last = _power(codes, fs, band_hz, f_in)
     in_band = np.zeros(power.size, dtype=bool)
     in_band[FIRST_BIN:last + 1] = True
     in_band[tone - 1:tone + 2] = False
@@ -42,6 +48,36 @@ def sndr_db(codes, fs, band_hz, f_in):
     if not (signal > 0 and noise > 0):
         raise ValueError("no signal or no noise in the band")
     return float(10 * np.log10(signal / noise))
+
+
+def harmonics_dbc(codes, fs, band_hz, f_in, orders=(2, 3, 4, 5)):
+    """Power of each harmonic against the tone, in dBc, each over its three Hann bins.
+
+    Every harmonic asked for must lie in the band, so that it is part of the SNDR's error.
+    """
+    power, tone, last = _power(codes, fs, band_hz, f_in)
+    signal = power[tone - 1:tone + 2].sum()
+    if not signal > 0:
+        raise ValueError("no signal in the record")
+    result = {}
+    for order in orders:
+        if order < 2 or order * tone + 1 > last:
+            raise ValueError(f"harmonic {order} of {f_in} Hz is not inside the band")
+        result[order] = float(10 * np.log10(power[order * tone - 1:order * tone + 2].sum() / signal))
+    return result
+
+
+def power_mean_db(values_db):
+    """Mean of levels in dB taken in power, such as harmonics of several records in dBc."""
+    values_db = np.asarray(values_db, dtype=float)
+    if values_db.size == 0 or not np.all(np.isfinite(values_db)):
+        raise ValueError("a power mean needs finite levels")
+    return float(10 * np.log10(np.mean(10 ** (values_db / 10))))
+
+
+def mean_error_db(sndrs_db):
+    """SNDR of records of the same tone, averaged in error power."""
+    return -power_mean_db(-np.asarray(sndrs_db, dtype=float))
 
 
 def coherent_frequency(f_hz, fs, samples):
