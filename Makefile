@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all cells layout layout-png test pytest signoff transfer crossed dwa-short-delay offset-spread tone core-bias clock clean
+.PHONY: all cells layout layout-png test pytest signoff transfer crossed dwa-short-delay offset-spread tone tone-settings core-bias clock clean
 
 all: cells dwa layout
 
@@ -63,6 +63,15 @@ tone: all
 		--out build/tone 2>&1; \
 	  $(PYTHON) benches/tone_table.py build/tone/spec/tone $(subst $(comma), ,$(TONE_CORNERS)) 2>&1; } \
 	  | tee doc/runs/tone.log
+
+# The tone run's settings against dc_code's loop transient settings (settings=1: reltol 1e-3 with device
+# bypass) and a tighter tolerance (settings=2: reltol 1e-5), at ff_hot, where they differed most, one
+# record each; make tone's two records at ff_hot have the tone run's own settings (settings=0).
+tone-settings: all
+	@mkdir -p doc/runs
+	{ echo "# Written by make tone-settings on $$(date -u +%F)"; \
+	  signoff sim signoff/tone/tone.toml tone --corner ff_hot --samples 0 --at settings=1,2 --at records=1 \
+		-j 2 --out build/tone_settings 2>&1; } | tee doc/runs/tone_settings.log
 
 # The drawn core's bench sources, from the bias cell at each locked corner (benches/core_bias.inc).
 core-bias: all

@@ -73,6 +73,10 @@ def simulate(folder, header, netlist, values, sample_header=None):
     run("model_timing.sp", "model_timing")
     raw["timing"] = read_columns(folder / "model_timing.dat", 5)
 
+    transitions = run("model_transitions.sp", "model_transitions")
+    raw["main_transition_error"] = dc_code.need(transitions, "main_transition_error", "model_transitions")
+    raw["steady_spread_fc"] = dc_code.need(transitions, "steady_spread_fc", "model_transitions")
+
     if sample_header is not None:
         comparators = run("comparator_offset.sp", "comparator_offset", sample=True)
         raw["comparator_mv"] = [dc_code.need(comparators, f"threshold_mv_{k}", "comparator_offset")
@@ -396,6 +400,12 @@ def figures(raw, mismatch):
         flat[f"threshold{k}"] = float(ladder[k] / scale)
         flat[f"direct_unit{k}"] = 0.0
     side["node_scale_v"] = scale
+
+    # main DAC transitions: the charge that a unit adds at each transition, whichever the direction
+    if not abs(raw["main_transition_error"]) < 1e-2:
+        raise ValueError(f"main_transition_error {raw['main_transition_error']:.4g} is not a small fraction")
+    flat["main_transition_error"] = float(raw["main_transition_error"])
+    side["main_transition_error"] = float(raw["main_transition_error"])
 
     # timing
     delays = timing(raw["timing"])

@@ -39,9 +39,11 @@ FIRST_EDGE_NS = 5.0
 # the bench clock of dc_code: 200 ps edges and 5 ps rms of jitter on each edge
 EDGE_S = 200e-12
 JITTER_S = 5e-12
-# The deck's own settings are the loop transient's; TIGHT replaces them for the comparison run.
-SETTINGS = "option reltol=1e-3\noption bypass=1\n"
-TIGHT = "option reltol=1e-4\noption bypass=0\n"
+# The deck's own settings (0), and those that the settings check puts in their place: dc_code's loop
+# transient settings (1) and a tighter tolerance (2).
+SETTINGS = {0: "option reltol=1e-4\noption bypass=0\n",
+            1: "option reltol=1e-3\noption bypass=1\n",
+            2: "option reltol=1e-5\noption bypass=0\n"}
 
 
 # ONE RECORD
@@ -128,9 +130,9 @@ def run_record(deck_text, folder, outcome, key):
     outcome[key] = (process.returncode, bad, usage.ru_utime + usage.ru_stime)
 
 
-def transistor_records(folder, header, netlist, values, tight):
+def transistor_records(folder, header, netlist, values, settings, records=RECORDS):
     outcome, threads = {}, []
-    for seed in range(1, RECORDS + 1):
+    for seed in range(1, records + 1):
         sub = folder / f"record{seed}"
         sub.mkdir(parents=True, exist_ok=True)
         edges = make_clock.edge_times(SETTLE + PERIODS + 4, dc_code_post.PERIOD, JITTER_S, seed)
@@ -139,10 +141,9 @@ def transistor_records(folder, header, netlist, values, tight):
             make_clock.write_source(handle, points, "vclk", "clk_source",
                                     f"benches/tone.py with make_clock's edges, seed {seed}")
         text = dc_code.compose(dc_code.BENCHES / "tone_loop.sp", header, netlist, values, search=(sub,))
-        if SETTINGS not in text:
+        if SETTINGS[0] not in text:
             raise RuntimeError("tone_loop.sp no longer holds the settings that tone.py expects")
-        if tight:
-            text = text.replace(SETTINGS, TIGHT)
+        text = text.replace(SETTINGS[0], SETTINGS[settings])
         threads.append(threading.Thread(target=run_record, args=(text, sub, outcome, seed)))
     for thread in threads:
         thread.start()
@@ -150,7 +151,7 @@ def transistor_records(folder, header, netlist, values, tight):
         thread.join()
 
     results, cpu = [], []
-    for seed in range(1, RECORDS + 1):
+    for seed in range(1, records + 1):
         sub = folder / f"record{seed}"
         code, bad, seconds = outcome.get(seed, (None, ["no outcome"], 0.0))
         if code != 0 or bad:
@@ -167,7 +168,12 @@ def main(environ=os.environ):
         folder = Path(environ["SIGNOFF_DIR"])
         header, netlist = environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"]
         values = dc_code.parameters(environ)
-        tight = environ.get("SIGNOFF_TIGHT", "0") not in ("", "0")
+        settings = int(float(environ.get("SIGNOFF_SETTINGS", "0") or 0))
+        if settings not in SETTINGS:
+            raise ValueError(f"settings {settings} is none of {sorted(SETTINGS)}")
+        records = int(float(environ.get("SIGNOFF_RECORDS", str(RECORDS)) or RECORDS))
+        if records < 1:
+            raise ValueError(f"{records} records asked for")
         amplitude = 10 ** (LEVEL_DBFS / 20)
 
         # BLOCKS AND TRIM
@@ -179,7 +185,7 @@ def main(environ=os.environ):
         values.update(trim_code=side["trim_code"], vin_dc=0.0, vin_amp=amplitude * model_blocks.FULL_SCALE, vin_hz=TONE_HZ)
 
         # TRANSISTORS
-        transistor, cpu = transistor_records(folder, header, netlist, values, tight)
+        transistor, cpu = transistor_records(folder, header, netlist, values, settings, records)
 
         # MODEL
         quiet = dataclasses.replace(blocks, input_noise_psd=0.0, summing_noise_psd=0.0)
@@ -196,10 +202,11 @@ def main(environ=os.environ):
     result["model_noisy_sndr_db"] = summary(noisy)["sndr_db"]
     result["model_minus_transistor_db"] = result["model_sndr_db"] - result["sndr_db"]
     # the scatter of a mean of RECORDS records, from the model's records, which are many
-    result["mean_sigma_db"] = result["model_record_sigma_db"] / np.sqrt(RECORDS)
+    result["mean_sigma_db"] = result["model_record_sigma_db"] / np.sqrt(records)
     result["sndr_with_noise_db"], noise_v = with_noise_db(result["sndr_db"], blocks, amplitude)
     result["input_noise_uv"] = noise_v * 1e6
-    result.update(trim_code=values["trim_code"], tight=float(tight), block_cpu_s=block_cpu,
+    result["main_transition_error"] = blocks.main_transition_error
+    result.update(trim_code=values["trim_code"], settings=float(settings), block_cpu_s=block_cpu,
                   loop_cpu_s=max(cpu), loop_cpu_s_per_period=max(cpu) / (SETTLE + PERIODS))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

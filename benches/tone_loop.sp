@@ -15,9 +15,10 @@ option numdgt=9
 * 64 periods to settle, then the 2048-period record (first clock edge at 5 ns, 31.25 ns period)
 save v(clk) v(inp_source) v(inn_source) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.sump) v(xdut.sumn) v(xdut.vg1p) v(xdut.vg1n)
-* The loop transient's settings, as in dc_code; tone.py may set tighter ones in their place.
-option reltol=1e-3
-option bypass=1
+* reltol 1e-4 without device bypass: with dc_code's settings (reltol 1e-3 and bypass) a tone record at
+* ff_hot read 7 dB low, with reltol 1e-5 it agreed with these (make tone-settings, doc/runs/tone_settings.log).
+option reltol=1e-4
+option bypass=0
 tran 1n 66.015u 0 5n
 let vin = v(inp_source) - v(inn_source)
 let x1 = v(xdut.x1p) - v(xdut.x1n)

@@ -27,7 +27,9 @@ COLUMNS = (
     ("mean_sigma_db", "sigma", "{:.2f}"),
     ("sndr_with_noise_db", "tr+noise", "{:.1f}"),
     ("model_noisy_sndr_db", "model noisy", "{:.1f}"),
+    ("main_transition_error", "transition", "{:.2e}"),
     ("trim_code", "trim", "{:.0f}"),
+    ("settings", "settings", "{:.0f}"),
     ("loop_cpu_s_per_period", "CPU-s/T", "{:.2f}"),
 )
 

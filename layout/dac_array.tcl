@@ -484,7 +484,8 @@ proc dac::unit {row outputs} {
         rect metal1 [expr {$bend - 0.13}] [expr {min($from, $to) - 0.16}] \
             [expr {$bend + 0.13}] [expr {max($from, $to) + 0.16}]
         via1 $bend $to
-        labelled $net$unit metal2 [expr {$bend - 0.16}] [expr {$to - 0.13}] [expr {$x + 0.16}] [expr {$to + 0.13}]
+        # Both routes run on past the n switch, so that d and db pass the tail and the vgn riser alike.
+        labelled $net$unit metal2 [expr {$bend - 0.16}] [expr {$to - 0.13}] [expr {$xn + 0.16}] [expr {$to + 0.13}]
     }
 }
 

@@ -130,6 +130,12 @@ class Blocks:
     input_noise_psd is one-sided, differential, in V^2/Hz referred to the input, with its 1/f
     corner in Hz. summing_noise_psd is one-sided in V^2/Hz at the summing node, referred to the
     input's full scale.
+
+    main_transition_error is the charge that a main DAC unit adds to the p side at each of its
+    transitions, whichever the direction, in full-scale DAC periods (the charge over 7 I_u T). A
+    unit whose rising and falling transitions are mirror images adds none; a skew between its
+    switch drives adds the same charge at both, which the loop passes on unshaped, in proportion
+    to the number of units that change at each edge.
     """
 
     fs: float
@@ -150,6 +156,7 @@ class Blocks:
     input_noise_psd: float
     input_noise_corner_hz: float
     summing_noise_psd: float = 0.0
+    main_transition_error: float = 0.0
 
     def __post_init__(self):
         checked = {
@@ -163,6 +170,7 @@ class Blocks:
             "input_noise_psd": _not_negative("input_noise_psd", self.input_noise_psd),
             "input_noise_corner_hz": _not_negative("input_noise_corner_hz", self.input_noise_corner_hz),
             "summing_noise_psd": _not_negative("summing_noise_psd", self.summing_noise_psd),
+            "main_transition_error": _number("main_transition_error", self.main_transition_error),
         }
         for name in ("int1", "int2"):
             value = getattr(self, name)
@@ -233,7 +241,8 @@ def ideal(fs=IDEAL_FS, full_scale_v=IDEAL_FULL_SCALE_V):
 
 # FLAT DICTIONARY
 # Lists carry a count key so that a missing entry fails. Complex roots give the imaginary part
-# under NAME_im, which may be left out for a real root.
+# under NAME_im, which may be left out for a real root. OPTIONAL scalars may be left out, as in
+# figures recorded before the model carried them, and then read as 0.
 
 SCALARS = (
     "fs", "full_scale_v", "int1_gain", "int1_dac_gain", "int2_gain",
@@ -241,6 +250,7 @@ SCALARS = (
     "main_delay_s", "direct_delay_s", "jitter_rms_s",
     "input_noise_psd", "input_noise_corner_hz", "summing_noise_psd",
 )
+OPTIONAL = ("main_transition_error",)
 ROOT_LISTS = ("int1_pole", "int1_zero", "int2_pole", "int2_zero")
 CORNER_LISTS = ("summer_pole", "preamp_pole", "main_dac_pole", "direct_dac_pole")
 FIXED_LISTS = ("threshold", "main_unit", "direct_unit")
@@ -263,6 +273,7 @@ def to_flat(blocks):
         "input_noise_psd": blocks.input_noise_psd,
         "input_noise_corner_hz": blocks.input_noise_corner_hz,
         "summing_noise_psd": blocks.summing_noise_psd,
+        "main_transition_error": blocks.main_transition_error,
     }
     roots = {
         "int1_pole": blocks.int1.poles, "int1_zero": blocks.int1.zeros,
@@ -311,6 +322,7 @@ def from_flat(flat):
         return tuple(values)
 
     scalars = {key: take(key) for key in SCALARS}
+    scalars.update({key: take(key) if key in remaining else 0.0 for key in OPTIONAL})
     lists = {prefix: roots(prefix) for prefix in ROOT_LISTS}
     lists.update({prefix: tuple(take(f"{prefix}{i}") for i in range(count(prefix))) for prefix in CORNER_LISTS})
     lists.update({prefix: tuple(take(f"{prefix}{i}") for i in range(UNITS)) for prefix in FIXED_LISTS})
@@ -339,6 +351,7 @@ def from_flat(flat):
         input_noise_psd=scalars["input_noise_psd"],
         input_noise_corner_hz=scalars["input_noise_corner_hz"],
         summing_noise_psd=scalars["summing_noise_psd"],
+        main_transition_error=scalars["main_transition_error"],
     )
 
 

@@ -249,6 +249,14 @@ def simulate(blocks, samples, amplitude=0.0, frequency=0.0, dc=0.0, phase=0.0, s
     held, next_pointer = held.tolist(), next_pointer.tolist()
     jittered = blocks.jitter_rms_s > 0
 
+    # Units chosen by each pointer and code as a bit mask, for the count of units that change at an
+    # edge, each of which adds the transition charge at the switching instant
+    masks = [[sum(1 << unit for unit in np.flatnonzero(dwa_select(code, pointer)[0])) for code in range(UNITS + 1)]
+             for pointer in range(UNITS)]
+    transition = blocks.main_transition_error * drive[:, 6]
+    skewed = blocks.main_transition_error != 0
+    previous_mask = 0
+
     state = np.zeros(a.shape[0])
     state[:SOURCE_STATES] = [amplitude * np.sin(phase), amplitude * np.cos(phase), dc]
     phi = period.phi
@@ -274,6 +282,10 @@ def simulate(blocks, samples, amplitude=0.0, frequency=0.0, dc=0.0, phase=0.0, s
         if jittered:
             state += (previous_impulse - impulse[pointer][code]) * jitter[n]
             previous_impulse = impulse[pointer][code]
+        if skewed:
+            mask = masks[pointer][code]
+            state += transition * bin(mask ^ previous_mask).count("1")
+            previous_mask = mask
         previous_old = old[pointer][code]
         previous_held = held[pointer][code]
         pointer = next_pointer[pointer][code]

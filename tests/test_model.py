@@ -387,3 +387,44 @@ def test_solver_command_prints_the_set_and_each_corner():
     lines = result.stdout.splitlines()
     assert any(line.startswith("k0 = ") for line in lines)
     assert any(line.split()[:1] == ["as_built"] and float(line.split()[1]) < 3.5 for line in lines)
+
+
+# MAIN DAC TRANSITION CHARGE
+
+def transitions(codes):
+    """Units that change at each edge under DWA from pointer 0."""
+    counts, pointer, previous = [], 0, np.zeros(UNITS, dtype=bool)
+    for code in codes:
+        chosen, pointer = loop.dwa_select(int(code), pointer)
+        counts.append(int(np.sum(chosen != previous)))
+        previous = chosen
+    return np.array(counts)
+
+
+def test_transition_charge_acts_as_a_dc_offset_per_change():
+    # A charge e added at every unit change is, on average, a DAC level of e times the mean count of
+    # changes, which the loop takes off its mean output.
+    error = 1e-3
+    base = ideal()
+    plain = loop.simulate(base, 20000, dc=0.1)
+    skewed = loop.simulate(dataclasses.replace(base, main_transition_error=error), 20000, dc=0.1)
+    shift = np.mean(loop.levels(skewed.codes[500:])) - np.mean(loop.levels(plain.codes[500:]))
+    expected = -error * np.mean(transitions(skewed.codes[500:]))
+    assert shift == pytest.approx(expected, rel=0.1)
+
+
+def test_no_transition_charge_leaves_the_codes_alone():
+    base = from_flat(read_flat(CASE))
+    assert base.main_transition_error == 0.0
+    codes = loop.simulate(base, 2000, amplitude=0.5, frequency=7 * FS / 2000).codes
+    again = loop.simulate(dataclasses.replace(base, main_transition_error=0.0), 2000, amplitude=0.5,
+                          frequency=7 * FS / 2000).codes
+    assert np.array_equal(codes, again)
+
+
+def test_transition_charge_survives_the_flat_form():
+    blocks = dataclasses.replace(ideal(), main_transition_error=4.7e-5)
+    assert from_flat(to_flat(blocks)).main_transition_error == 4.7e-5
+    flat = to_flat(ideal())
+    del flat["main_transition_error"]
+    assert from_flat(flat).main_transition_error == 0.0

@@ -136,6 +136,8 @@ def synthetic_raw(int1_zero_hz=INT1["zero_hz"]):
         "main_unit_ua": [MAIN_UNIT_UA * (1 + error) for error in UNIT_ERRORS],
         "comparator_mv": [threshold + offset for threshold, offset in zip(LADDER_MV, OFFSET_MV)],
         "opamp1_noise_share": 0.2,
+        "main_transition_error": 5e-5,
+        "steady_spread_fc": 0.01,
     }
 
 
@@ -562,6 +564,8 @@ GARBLED = {
     "latch_not_inverted": lambda raw: negate(raw["summer"][0], slice(3, 5)),
     "noise_share_above_one": lambda raw: raw.update(opamp1_noise_share=1.2),
     "noise_share_nan": lambda raw: raw.update(opamp1_noise_share=float("nan")),
+    "transition_error_nan": lambda raw: raw.update(main_transition_error=float("nan")),
+    "transition_error_not_small": lambda raw: raw.update(main_transition_error=0.3),
 }
 
 
@@ -583,7 +587,7 @@ def test_block_figures_reject_comparators_out_of_order():
 
 @pytest.mark.parametrize("key", [
     "trim_code", "ugf_error_pct", "input", "dac", "noise", "direct_unit_ua", "ladder_mv", "summer", "timing",
-    "main_unit_ua", "comparator_mv", "opamp1_noise_share",
+    "main_unit_ua", "comparator_mv", "opamp1_noise_share", "main_transition_error",
 ])
 def test_block_figures_need_every_result(key):
     raw = synthetic_raw()
@@ -722,3 +726,9 @@ def test_block_figures_give_the_noise_share():
 def test_model_mean_follows_a_dc_input(full_scale_v, vin):
     volts = agreement.model_mean_volts(ideal(full_scale_v=full_scale_v), vin)
     assert volts == pytest.approx(vin, abs=0.002 * 2 * full_scale_v)
+
+
+def test_transition_error_reaches_the_model():
+    blocks, flat, side = reduce(synthetic_raw())
+    assert blocks.main_transition_error == pytest.approx(5e-5)
+    assert side["main_transition_error"] == pytest.approx(5e-5)
