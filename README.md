@@ -51,7 +51,7 @@ integrator1_dac holds opamp1, the R1 pair, the four C1 banks, the CM source, and
 
 ![integrator1_dac](doc/integrator1_dac.png)
 
-The core covers 22,737 um² (budget 30,000 um²) with 1,804 fF of extracted wiring capacitance, and it passes Magic's full DRC, the kit's KLayout deck and LVS. Its own configuration (`signoff/integrator1_dac.toml`) ends SIGNOFF OPEN, because kind analog judges a row only when every cell of its bench is laid out, and the benches load the core with the schematic bias, integrator2 and summer. Its rows are met on the extracted core in `ctdsm.toml`.
+The core covers 22,737 um² (budget 30,000 um²) with 1,804 fF of extracted wiring capacitance, and it passes Magic's full DRC, the kit's KLayout deck and LVS. Each unit's d and db routes run on past the n switch alike, so that both pass the unit's tail node: with db alone passing it, a transition put the same charge into the virtual grounds whichever its direction, which DWA's signal-dependent count of transitions turned into a second harmonic (`doc/failures.md`). Its own configuration (`signoff/integrator1_dac.toml`) ends SIGNOFF PASS: its benches hold the core alone, fed by bench sources at the values that the bias cell and the next stage give at each corner (`benches/core_bias.inc`, written by `make core-bias` and read against the bias cell in every `ctdsm.toml` run, rows core_bias_v and core_bias_ib), with x1 driving the kit's R12 and R1s into bench virtual grounds. `ctdsm.toml` runs the same rows with the chip's own cells around the core.
 
 ## Commands
 
@@ -71,6 +71,9 @@ Runs too long for CI are make targets whose logs go to `doc/runs/`:
 - `make dwa-short-delay`: dc_code at ff_cold with the DWA outputs 0.689 ns after the clock edge, the routed logic's shortest path at the fast corner.
 - `make dwa-flow`: the DWA's flow on its own.
 - `make offset-spread`: the model's SNDR at tt and ss_hot over the 30 comparator offset samples of the last `make test`.
+- `make tone`: the whole loop on transistors with a -6 dBFS tone at 46.875 kHz at every corner, two 2048-period records each, with the model beside it on the same stimulus (`doc/runs/tone.log`).
+- `make tone-settings`: one tone record at ff_hot with dc_code's loop transient settings and one with a tighter tolerance, against the tone run's own (`doc/runs/tone_settings.log`).
+- `make core-bias`: writes the drawn core's bench sources from the bias cell at every corner.
 
 `make layout` draws the core into build/layout, and `make layout-png` renders `doc/integrator1_dac.png` from it.
 

@@ -57,6 +57,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **startup lost its reference current** when R_ref moved to the generator-width resistor, because the bench read the body current at @r.xbias.xr1.rbody and the resistor now sits one level down inside the kit's width subcircuit. The bench reads @r.xbias.xr1.x0.rbody.
 - **Latch-up rule in the middle of the DAC sink array.** Magic flagged N diffusion more than 15 um from a tap. A substrate tap line runs between the two sink columns, joined on local interconnect under the vbn mesh.
 - **CMFB capacitors of 11 um did not fit where the 5 um ones sat.** They ran into the avdd riser and the straps to the DAC array, and broke MIM spacing rules. The caps moved to the gap between the upper tap rows over bare substrate, the avdd riser moved to metal2, and the channel to the DAC array widened by 1.5 um.
+- **The core's own configuration judged none of its rows.** Its benches held the schematic bias cell, integrator2 and summer around the core, and kind analog judges a row only when every cell of its bench is drawn, so pm1, ugf1, dac_sigma and the two operating-point rows stood in `signoff/pending`. The core's benches now hold the core alone (`benches/core_loop.sp`, `benches/dac_match.sp`): its bias voltages, opamp1's bias current and the two common modes that x1's resistors see come from bench sources at the values that the bias cell and the next stage give at each corner (`benches/core_bias.inc`, written by `make core-bias`), and x1 drives the kit's R12 and R1s into bench virtual grounds. ctdsm's opamp1_loop reads the table against the bias cell at every corner (rows core_bias_v and core_bias_ib). The core's configuration ends SIGNOFF PASS, and pm1 and ugf1 read within 0.6 deg and 0.6 MHz of the chip-context bench at tt and ss_hot (hand runs of 2026-12-21).
 
 ## Behavioural model and loop coefficients
 - **The trim replica read integrator1's DC gain as 3.** Integrator2 in the open-loop replica has no DC path, so x2 carried the whole DC gain of opamp2, and through the shared 25 Ohm input pins the summer fed it back into integrator1's input below 100 kHz. The trim search only looks at 1 to 40 MHz and is not affected. The model's integrator run chooses the trim code the same way, then feeds the summer from the source through its own 25 Ohm, with 100 MOhm across integrator2.
