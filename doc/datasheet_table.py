@@ -29,6 +29,19 @@ def rows_and_benches(config_path):
     return {spec["name"]: spec for spec in specs}, benches
 
 
+def deck_text(path, depth=0):
+    """A deck with the text of the files that it includes from its own folder, as ngspice reads it."""
+    text = path.read_text()
+    if depth > 8:
+        raise ValueError(f"{path}: includes nested too deep")
+    parts = [text]
+    for name in re.findall(r"(?im)^\.include\s+(\S+)", text):
+        included = path.parent / name.strip("'\"")
+        if included.is_file():
+            parts.append(deck_text(included, depth + 1))
+    return "\n".join(parts)
+
+
 def source(bench):
     """model, extracted or schematic: what the bench's figures come from."""
     if bench["name"] == "model":
@@ -38,7 +51,7 @@ def source(bench):
     if "integrator1_dac" in bench.get("cell", []):
         return "extracted"
     deck = bench.get("deck")
-    if deck and CORE.search((ROOT / deck).read_text()):
+    if deck and CORE.search(deck_text(ROOT / deck)):
         return "extracted"
     return "logic" if "no_corners" in bench else "schematic"
 
