@@ -2,7 +2,10 @@
 """Table of a make tone run: the transistors at each corner with the model beside them.
 
 Reads the figures that benches/tone.py printed in each corner's command.log. A corner whose log is
-missing or lacks a figure is printed as failed, and the exit status is then 1.
+missing or lacks a figure is printed as failed, and the exit status is then 1. Each corner is checked
+against two bounds: the transistors with the noise estimate added reach at least 64 dB, and the model
+lies within 1.5 dB plus the scatter of the transistors' mean, taken as two standard deviations of
+the mean of the records from the model's own records (about 1.5 dB for one 2048-period record).
 """
 
 import argparse
@@ -10,6 +13,8 @@ import re
 import sys
 from pathlib import Path
 
+SNDR_MIN_DB = 64.0
+AGREEMENT_DB = 1.5
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 # (figure, heading, format)
 COLUMNS = (
@@ -49,8 +54,8 @@ def main(argv=None):
     parser.add_argument("corners", nargs="+")
     args = parser.parse_args(argv)
     print("\n## Transistors against the model, dB (H in dBc); SNDR is the two records' mean in error power")
-    print("| corner | " + " | ".join(heading for _, heading, _ in COLUMNS) + " |")
-    print("|---" * (len(COLUMNS) + 1) + "|")
+    print("| corner | " + " | ".join(heading for _, heading, _ in COLUMNS) + " | bound | 64 dB | agrees |")
+    print("|---" * (len(COLUMNS) + 4) + "|")
     status = 0
     for corner in args.corners:
         log = Path(args.folder) / corner / "command.log"
@@ -61,7 +66,11 @@ def main(argv=None):
             print(f"| {corner} | failed: {error} |")
             status = 1
             continue
-        print(f"| {corner} | " + " | ".join(cells) + " |")
+        bound = AGREEMENT_DB + 2 * figures["mean_sigma_db"]
+        meets = figures["sndr_with_noise_db"] >= SNDR_MIN_DB
+        agrees = abs(figures["model_minus_transistor_db"]) <= bound
+        print(f"| {corner} | " + " | ".join(cells) + f" | {bound:.2f} | {'yes' if meets else 'NO'} | "
+              f"{'yes' if agrees else 'NO'} |")
     return status
 
 

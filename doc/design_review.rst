@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by readers who had only the requirements and the plan.
 They worked concrete cases by hand and with small behavioural loop models. A second reading of the plan
 added four cases (R1 to R4 below). The first transistor-level cut was then read as netlists and run again,
-and the changed plan (loop delay, drawn core, offset and CI time) was read once more, which added R5 to R17. R18 to R20 came from the behavioural model's runs, not from a reading, and a review of the coefficient change and the model bench, by a reader who had no part in them, added R21 to R25. A review of the comparator mend and the bench speed-ups, by a reader who had no part in them, added R26 to R28. R29 to R43 are the cases of the review of the model, the logic and the drawn core, entered here as the work that covers each of them lands. A review of the opamp1 noise share, by a reader who had no part in it, added R44 to R46. Every fix is now part of the plan. The last column names the run that
+and the changed plan (loop delay, drawn core, offset and CI time) was read once more, which added R5 to R17. R18 to R20 came from the behavioural model's runs, not from a reading, and a review of the coefficient change and the model bench, by a reader who had no part in them, added R21 to R25. A review of the comparator mend and the bench speed-ups, by a reader who had no part in them, added R26 to R28. R29 to R43 are the cases of the review of the model, the logic and the drawn core, entered here as the work that covers each of them lands (R32, R38 and R40 so far). A review of the opamp1 noise share, by a reader who had no part in it, added R44 to R46. Every fix is now part of the plan. The last column names the run that
 covers the case, or the part that will carry it while that part is not built; such parts stand in
 ``signoff/pending``.
 
@@ -297,6 +297,47 @@ covers the case, or the part that will carry it while that part is not built; su
      - minor
      - The entry states the figure against the plan's 60 uA without a cause.
      - ``thresholds`` at tt.
+   * - R32
+     - The transistor loop's SNDR had never been measured. In 2048-period records with a -6 dBFS tone
+       near 47 kHz and no mismatch, the transistors read 3.3 to 7.0 dB below the model with its thermal
+       noise off (63.3 dB at ss_hot), with H2 near -70 dBc where a balanced circuit should make none.
+     - serious
+     - ``make tone`` runs the whole loop on transistors at every corner with the model beside it. It
+       found two causes. The loop transient's settings (reltol 1e-3 with device bypass) cost up to 6 dB
+       in a tone record (61.7 against 68.0 and 66.9 dB at ff_hot), so the tone run uses reltol 1e-4
+       without bypass. The drawn core's db route passed the DAC unit's tail and d's did not, so a unit
+       put the same charge into the virtual grounds at both its transitions, which DWA's signal-dependent
+       count of transitions turned into H2: d's route now passes the tail as db's does, which halves the
+       charge, and the model bench measures what remains at every corner (``model_transitions``) and
+       adds it at each unit transition. With both, the transistors read 64.9 to 68.6 dB (64.7 dB at
+       least with the noise estimate added) and agree with the model at four corners; at ff_cold the
+       model stands 4.75 dB above them, past its bound, and stays in ``signoff/pending``.
+     - ``make tone`` of 2026-12-21 (``doc/runs/tone.log``), ``make tone-settings``
+       (``doc/runs/tone_settings.log``); ``main_transition_error`` of the model bench at every corner in
+       CI 2026-12-21d.
+   * - R38
+     - The drawn core's own configuration judged none of its locked rows, because its benches held the
+       schematic bias, integrator2 and summer, which are not drawn.
+     - serious
+     - The core's benches hold the core alone: its bias voltages, opamp1's bias current and the common
+       modes that x1's resistors see come from bench sources at the values that the bias cell and the
+       next stage give at each corner (``benches/core_bias.inc``, ``make core-bias``), and x1 drives the
+       kit's R12 and R1s into bench virtual grounds. ctdsm's opamp1_loop reads the table against the bias
+       cell at every corner.
+     - ``integrator1_dac.toml`` ends SIGNOFF PASS with pm1, ugf1, dac_sigma and the two operating-point
+       rows judged, and rows ``core_bias_v`` and ``core_bias_ib`` of ``ctdsm.toml``, in CI 2026-12-21d.
+   * - R40
+     - The review's tone records near 50 kHz put H5 out of the band at 54.69 kHz, the model carried
+       thermal noise that silent transistors lack, and one record scatters by 0.6 to 1.1 dB.
+     - serious
+     - Both sides run 46.875 kHz, three cycles in each of two 2048-period records with their own clock
+       seeds (six in the 4096 periods), so that H5 at 234 kHz stays in the band. The model runs the same
+       stimulus, record length, settling and estimator with its thermal noise off, as the power mean over
+       ten seeds; the noise estimate is added to the transistors apart for the 64 dB check. The bound on
+       the agreement is 1.5 dB plus two standard deviations of the two-record mean, taken from the
+       model's records (0.50 to 0.86 dB for one standard deviation).
+     - ``make tone`` (``doc/runs/tone.log``); known-answer tests of the estimator in
+       ``tests/test_tone.py``.
    * - R44
      - The opamp1 noise share was taken from the output-referred listing at x1, which weights each
        frequency by the integrator's gain, so the low end of the band counted most. At ss_hot it read

@@ -122,6 +122,22 @@ The sndr row is judged on the model's own mismatch sample (seed 1). The comparat
 
 The comparator offset is a budget of the plan (5 mV) that stays open.
 
+## Transistors against the model
+
+The sndr row is judged on the model, so `make tone` runs the whole loop on transistors at every corner with a -6 dBFS tone at 46.875 kHz, in two records of 2048 periods after 64 periods of settling, each with its own clock seed and no mismatch, at reltol 1e-4 without device bypass. The model runs the same tone, records and estimator with its thermal noise off, as the power mean over ten seeds, because ngspice's devices make no noise in a transient; the model's input-referred noise is then added to the transistors' error for the 64 dB check. From `make tone` of 2026-12-21 (`doc/runs/tone.log`), in dB, with H2 and H5 in dBc:
+
+| Corner | Transistors | With noise | H2 | H5 | Model | Model H2 | Model H5 | Model - transistors | Bound |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 65.3 | 65.0 | -78.7 | -65.9 | 67.8 | -77.9 | -68.8 | 2.47 | 2.60 |
+| ss_cold | 68.6 | 67.9 | -77.2 | -72.8 | 68.6 | -76.8 | -69.9 | -0.08 | 2.60 |
+| ss_hot | 65.1 | 64.7 | -73.8 | -66.6 | 65.9 | -77.3 | -67.1 | 0.74 | 2.50 |
+| ff_cold | 64.9 | 64.7 | -78.8 | -65.6 | 69.7 | -82.7 | -70.9 | 4.75 | 3.23 |
+| ff_hot | 67.4 | 66.9 | -76.6 | -68.9 | 67.2 | -78.4 | -68.2 | -0.29 | 2.91 |
+
+The bound is 1.5 dB plus two standard deviations of the two records' mean, from the model's own records. At every corner the transistors reach 64 dB with the noise added (64.7 dB at worst), and at four corners they agree with the model within the bound. At ff_cold the model stands 4.75 dB above them, with the excess at the band's upper edge, where the shaped quantization noise rules; its cause is not found, and the corner stays open in `signoff/pending`. These records have no mismatch, where the sndr row holds one mismatch sample of the comparators and DAC units.
+
+With dc_code's loop transient settings (reltol 1e-3 with device bypass) one such record at ff_hot read 61.7 dB with H3 and H5 near -65 dBc (`make tone-settings`, `doc/runs/tone_settings.log`), so the tone run uses the tighter settings, at 1.0 to 1.2 CPU-s a period.
+
 ## Curves
 
 The curves are drawn by `doc/plots.py` from the model's block figures of the run named in each PNG's text chunk.
@@ -138,7 +154,7 @@ The curves are drawn by `doc/plots.py` from the model's block figures of the run
 
 ## The behavioural model
 
-The model (`model/`) simulates the loop in continuous time, period by period, with the linear part as one state-space system discretised exactly between the clock events. It carries each integrator's measured transfer function (a fit of the trimmed replica's .ac, op-amp included), the summer's measured weights and pole, the comparator preamplifier's pole, each comparator's threshold with its offset, the main DAC's unit currents under DWA, each DAC's measured switching time, 5 ps rms of clock jitter and the input-referred noise of integrator1. The block figures are simulated at the corner by the model bench itself; the DAC units and the comparators carry one mismatch sample (seed 1).
+The model (`model/`) simulates the loop in continuous time, period by period, with the linear part as one state-space system discretised exactly between the clock events. It carries each integrator's measured transfer function (a fit of the trimmed replica's .ac, op-amp included), the summer's measured weights and pole, the comparator preamplifier's pole, each comparator's threshold with its offset, the main DAC's unit currents under DWA, each DAC's measured switching time, the charge that a main DAC unit puts into the virtual grounds at each of its transitions whichever the direction (measured on the extracted core by the model bench's transition run, 2.4e-5 to 4.8e-5 of the full-scale charge per period in `make tone`, and added at each unit transition, where it makes H2), 5 ps rms of clock jitter and the input-referred noise of integrator1. The block figures are simulated at the corner by the model bench itself; the DAC units and the comparators carry one mismatch sample (seed 1).
 
 ngspice has no periodic noise analysis, so the noise is an estimate: the input-referred density of the replica integrator1 (R1, opamp1, the DAC unit copies and the CM sources) from .noise, injected as seeded noise. Noise of integrator2 and of the summing node is shaped by the loop and left out. A second .noise run lists each device's part of the input-referred noise from 10 kHz to 250 kHz, and the bench prints opamp1's own share of it and the SNDR that this share costs on the worst tone, against the tone's in-band error power (the opamp1_noise row). The model does not carry the quantization error that leaks back into a 25 Ohm source through Ru, nor the direct DAC's unit mismatch.
 
