@@ -20,25 +20,32 @@ The loop filter is feed-forward. The input is fed forward to the summing node, s
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) lists every row with its minimum, typical and maximum over the corners, and its curves. The main figures are below, all from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-21, the third of that day (CI 2026-12-21c: 12.1 minutes on 8 cores, ending SIGNOFF OPEN, exit 0, with the open items all listed in `signoff/pending`). Its circuit is that of the day's second run (CI 2026-12-21b), whose values it gave again to the last printed digit, and it adds the opamp1_noise row. "Model" rows come from the behavioural model, whose block figures the model bench simulates at the same corner in the same run; "extracted" means that the bench holds the drawn core integrator1_dac as its extracted netlist. signoff's own table labels every row of `ctdsm.toml` "on the schematic"; the cell list of each run (`build/signoff/ctdsm/spec/BENCH/*/cells.spice`) shows the core there as extracted by Magic.
+The datasheet (`doc/datasheet.md`) lists every row with its minimum, typical and maximum over the corners, and its curves. The main figures are below, from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-21, the fourth of that day (CI 2026-12-21d: 16.7 minutes on 8 cores, exit 0; `ctdsm.toml` ended SIGNOFF OPEN with its open items all listed in `signoff/pending`, and `integrator1_dac.toml` SIGNOFF PASS), and from `make tone` of the same day for the transistor tone run. "Model" rows come from the behavioural model, whose block figures the model bench simulates at the same corner in the same run; "extracted" means that the bench holds the drawn core integrator1_dac as its extracted netlist. signoff's own table labels every row of `ctdsm.toml` "on the schematic"; the cell list of each run (`build/signoff/ctdsm/spec/BENCH/*/cells.spice`) shows the core there as extracted by Magic.
 
 | Row | Limit | Figure over the five corners | From |
 |---|---|---|---|
-| sndr: -6 dBFS, worst of five tones in 45 to 55 kHz, after trim | at least 64 dB | 66.8 to 69.1 dB (tt 68.8) | model |
-| eld_loss: SNDR loss with both DACs 0.1 T later | at most 3 dB | 0.80 to 1.45 dB | model |
+| sndr: -6 dBFS, worst of five tones in 45 to 55 kHz, after trim | at least 64 dB | 66.1 to 68.7 dB (tt 68.0) | model |
+| tone run: -6 dBFS at 46.875 kHz, two 2048-period records, no mismatch, noise estimate added (`make tone`, not in CI) | 64 dB | 64.7 to 67.9 dB (tt 65.0) | extracted |
+| model against the tone run: model less transistors, both without noise | within 1.5 dB plus two sigma of the records' mean | -0.29 to 2.47 dB at four corners; 4.75 dB against 3.23 at ff_cold, open | model and extracted |
+| eld_loss: SNDR loss with both DACs 0.1 T later | at most 3 dB | 0.61 to 1.30 dB | model |
 | ntf_peak: realised NTF peak of the loop as built | at most 3.5 dB | 2.80 to 3.35 dB | model |
-| dr, peak_sndr (stretch, tt) | at least 72 and 68 dB | 80.4 and 71.5 dB | model |
-| agreement: model against transistors, mean code at -6 dBFS | at most 0.5 % | 0.12 to 0.22 % | model and extracted |
-| dc_code: mean code error at -6 dBFS | at most 1 % | 0.14 to 0.21 % | extracted |
-| transfer: mean code error at -0.6, 0 and 0.6 V, tt | at most 1 % | 0.07 to 0.14 % | extracted |
+| dr, peak_sndr (stretch, tt) | at least 72 and 68 dB | 80.5 and 69.6 dB | model |
+| agreement: model against transistors, mean code at -6 dBFS | at most 0.5 % | 0.02 to 0.22 % | model and extracted |
+| dc_code: mean code error at -6 dBFS | at most 1 % | 0.00 to 0.21 % | extracted |
+| transfer: mean code error at -0.6, 0 and 0.6 V, tt | at most 1 % | 0.00 to 0.14 % | extracted |
 | power: avdd power at -6 dBFS, tt | at most 11 mW | 2.29 mW | extracted |
-| pm1, ugf1: opamp1 in its integrator load | at least 55 deg, 48 MHz | 66.1 to 79.5 deg, 55.4 to 130 MHz | extracted |
+| pm1, ugf1: opamp1 in its integrator load, chip context (`ctdsm.toml`) | at least 55 deg, 48 MHz | 66.1 to 79.5 deg, 55.3 to 130 MHz | extracted |
+| pm1, ugf1, dac_sigma: the core alone (`integrator1_dac.toml`) | at least 55 deg, 48 MHz; at most 0.5 % | 66.6 to 79.8 deg, 54.8 to 129 MHz; 0.261 % | extracted |
 | dwa_tb, dwa_reset: failures, checked cycles, unknown outputs | 0, at least 10000, 0 | 0, 12000, 0 | logic |
 | dwa_flow: route violations; setup and hold slack, slow and fast, 5 % derate | 0; at least 0 ns | 0; 4.85 and 1.27 ns slow, 10.07 and 0.42 ns fast | logic |
-| opamp1_noise: SNDR lost to opamp1's own share of the input noise, worst tone | at most 0.5 dB | 0.037 to 0.049 dB | model |
+| opamp1_noise: SNDR lost to opamp1's own share of the input noise, worst tone | at most 0.5 dB | 0.034 to 0.045 dB | model |
 | comparator_offset (a budget of the plan): sigma of 30 samples at tt | at most 5 mV | 6.37 mV, not met | schematic |
 
-Every row of the specification is met. The model's SNDR is that of one mismatch sample (seed 1) of the DAC units and comparators. The comparator offsets (6.37 mV sigma against a 73 mV threshold spacing at the summing node) put harmonics in the band that the loop suppresses only by its in-band NTF, so the SNDR depends on the sample: with the offsets of each of the 30 comparator_offset samples in place of its own (`make offset-spread`, `doc/runs/offset_spread.log`), the model gives 64.1 to 69.4 dB at tt (median 67.0, none below 64) and 62.0 to 67.0 dB at ss_hot (median 64.7, 11 of 30 below 64). The offset stays in `signoff/pending` against the plan's 5 mV, with the other open items, which CI prints. The model's own path delays agree with the transistor bench loop_delay within 0.012 T (direct path) and 0.002 T (main path) at every corner (datasheet). In CI 2026-12-21c the slowest loop transient took 0.91 CPU-s a period (201 CPU-s in all) and the slowest model run 51 CPU-s for one corner, block simulations included, both under the load of the whole run. Machines of the same kind differ a lot in speed: CI 2026-12-21b ran the same loop at 4.36 CPU-s a period and took 57.5 minutes, with model runs of up to 293 CPU-s.
+Every row of the specification is met. The model's SNDR is that of one mismatch sample (seed 1) of the DAC units and comparators. The comparator offsets (6.37 mV sigma against a 73 mV threshold spacing at the summing node) put harmonics in the band that the loop suppresses only by its in-band NTF, so the SNDR depends on the sample: with the offsets of each of the 30 comparator_offset samples in place of its own (`make offset-spread`, `doc/runs/offset_spread.log`, from CI 2026-12-21b, before the model carried the DAC's transition charge), the model gave 64.1 to 69.4 dB at tt (median 67.0, none below 64) and 62.0 to 67.0 dB at ss_hot (median 64.7, 11 of 30 below 64). The offset stays in `signoff/pending` against the plan's 5 mV, with the other open items, which CI prints. The model's own path delays agree with the transistor bench loop_delay within 0.012 T (direct path) and 0.002 T (main path) at every corner (datasheet).
+
+The transistor tone run (`make tone`, `doc/runs/tone.log`) reaches 64 dB with the noise estimate at every corner and agrees with the model at four; at ff_cold the model stands 4.75 dB above the transistors, whose cause is not found, and that corner stays open in `signoff/pending`. The run found two causes of the shortfall that an earlier review measured: dc_code's loop transient settings (reltol 1e-3 with device bypass), which cost up to 6 dB in a tone record, so the tone run uses reltol 1e-4 without bypass (`make tone-settings`); and a charge that each main DAC unit put into the virtual grounds at both its transitions, which made H2 and which the model now carries (`doc/failures.md`).
+
+In CI 2026-12-21d the slowest loop transient took 0.93 CPU-s a period (204 CPU-s in all) and the slowest model run 103 CPU-s for one corner, block simulations included, both under the load of the whole run; the model bench's new transition run took 27 to 33 CPU-s of each. The tone run takes 1.0 to 1.2 CPU-s a period on this machine, about 40 CPU-minutes a record. Machines of the same kind differ a lot in speed: CI 2026-12-21b ran the same loop at 4.36 CPU-s a period and took 57.5 minutes, with model runs of up to 293 CPU-s.
 
 ## The drawn core
 

@@ -51,59 +51,61 @@ The trim code sets both integrators' capacitors to C = C_nom (0.70 + 0.10 code).
 
 Every row of the specification and of the project, over the five locked corners (tt at 1.8 V and 27 C; ss at 1.62 V with high resistors and capacitors, at -40 and 125 C; ff at 1.98 V with low resistors and capacitors, at -40 and 125 C). "Model" rows come from the behavioural model, whose block figures are simulated at the same corner in the same run. "Extracted" means that the bench holds the drawn core integrator1_dac as its extracted netlist, with the other blocks as schematics.
 
-The run named below, CI 2026-12-21c, is the third run of `.ci/run` on a clean clone on 2026-12-21, the first with the opamp1_noise row; its values file is `doc/runs/values_ci.csv`. The circuit is that of CI 2026-12-21b, and every value of that run came out again to the last printed digit.
+The run named below, CI 2026-12-21d, is the fourth run of `.ci/run` on a clean clone on 2026-12-21 (16.7 minutes on 8 cores, exit 0, with one make tone-settings record running beside it), the first with the drawn core's own configuration signed off, the balanced d and db routes of the DAC units, and the main DAC's transition charge in the model; its values file is `doc/runs/values_ci.csv`.
 
 <!-- results table: written by doc/datasheet_table.py, do not edit by hand -->
 | Row | Limit | Min | Typ (tt) | Max | Unit | From | Run |
 |---|---|---|---|---|---|---|---|
-| sndr: SNDR, -6 dBFS tone, worst of tones in 45 to 55 kHz, 250 kHz band, after trim (model) | at least 64 | 66.78 | 68.77 | 69.07 | dB | model | CI 2026-12-21c |
-| eld_loss: SNDR loss with the loop delay at 0.6 T instead of 0.5 T (model) | at most 3 | 0.7965 | 1.447 | 1.447 | dB | model | CI 2026-12-21c |
-| dr: dynamic range (model) (stretch) | at least 72 | 80.35 | 80.35 | 80.35 | dB | model | CI 2026-12-21c |
-| peak_sndr: peak SNDR (model) (stretch) | at least 68 | 71.52 | 71.52 | 71.52 | dB | model | CI 2026-12-21c |
-| ntf_peak: peak NTF gain of the solved loop coefficients (model) | at most 3.5 | 2.8 | 3.044 | 3.348 | dB | model | CI 2026-12-21c |
-| agreement: mean code of the model against the transistors, -6 dBFS DC input, in % of full scale | at most 0.5 | 0.1243 | 0.2186 | 0.2186 | % | model and extracted | CI 2026-12-21c |
-| pm1: first op-amp differential phase margin in its integrator load | at least 55 | 66.11 | 73.01 | 79.47 | deg | extracted | CI 2026-12-21c |
-| ugf1: first op-amp unity-gain frequency in its integrator load | at least 48 | 55.35 | 82.74 | 130 | MHz | extracted | CI 2026-12-21c |
-| cm_pm1: first op-amp common-mode loop phase margin | at least 45 | 49.69 | 54.34 | 58.99 | deg | extracted | CI 2026-12-21c |
-| dac_sigma: main DAC unit current mismatch before averaging, sigma of one unit against the array mean | at most 0.5 | 0.2783 | 0.2783 (sigma of 30 samples) | 0.2783 | % | extracted | CI 2026-12-21c |
-| pm2: second op-amp differential phase margin in its integrator load | at least 45 | 58.28 | 65.57 | 72.91 | deg | schematic | CI 2026-12-21c |
-| cm_pm2: second op-amp common-mode loop phase margin | at least 45 | 54.28 | 55.22 | 58.71 | deg | schematic | CI 2026-12-21c |
-| vtoi_pm: V-to-I loop phase margin | at least 45 | 65.05 | 70.68 | 73.91 | deg | schematic | CI 2026-12-21c |
-| startup: DAC reference current within 1 % of final after avdd passes 90 % | at most 5 | 0.5167 | 0.9427 | 2.857 | us | schematic | CI 2026-12-21c |
-| dc_code: mean code error over 200 cycles after settling, -6 dBFS DC input, in % of full scale (transistors) | at most 1 | 0.1429 | 0.2143 | 0.2143 | % | extracted | CI 2026-12-21c |
-| transfer: mean code error across the input range, in % of full scale (transistors) | at most 1 | 0.07143 | 0.07143 to 0.1429 | 0.1429 | % | extracted | CI 2026-12-21c |
-| power: analog supply power, -6 dBFS DC input (transistors) | at most 11 | 2.292 | 2.292 | 2.292 | mW | extracted | CI 2026-12-21c |
-| dwa_bench: mismatches of the DWA RTL against its reference model | at most 0 | 0 | 0 | 0 |  | logic | CI 2026-12-21c |
-| dwa_cycles: cycles checked by the DWA testbench | at least 10000 | 1.2e+04 | 1.2e+04 | 1.2e+04 |  | logic | CI 2026-12-21c |
-| dwa_reset: DWA outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | logic | CI 2026-12-21c |
-| dwa_route: DWA routing violations after the stock flow | at most 0 | 0 | 0 | 0 |  | logic | CI 2026-12-21c |
-| dwa_slow_setup: DWA setup slack, slow corner, 5 % derate | at least 0 | 4.846 | 4.846 | 4.846 | ns | logic | CI 2026-12-21c |
-| dwa_slow_hold: DWA hold slack, slow corner, 5 % derate | at least 0 | 1.274 | 1.274 | 1.274 | ns | logic | CI 2026-12-21c |
-| dwa_fast_setup: DWA setup slack, fast corner, 5 % derate | at least 0 | 10.07 | 10.07 | 10.07 | ns | logic | CI 2026-12-21c |
-| dwa_fast_hold: DWA hold slack, fast corner, 5 % derate | at least 0 | 0.417 | 0.417 | 0.417 | ns | logic | CI 2026-12-21c |
-| trim_residue: integrator1 replica unity-gain frequency against fs/2pi after the trim code is chosen | at least -6 and at most 6 | -4.871 | 2.522 | 3.517 | % | extracted | CI 2026-12-21c |
-| startup_final: reference current after start-up against vref over the measured R_ref, worse of the 1 us and 10 ms ramps | at most 3 | 0.0412 | 0.06447 | 0.08821 | % | schematic | CI 2026-12-21c |
-| headroom: smallest saturation margin of the input pairs, tails, DAC devices and CM sinks | at least 50 | 81.67 |  | 82.58 | mV | schematic | CI 2026-12-21c |
-| thresholds: largest comparator threshold error over the three input common modes | at most 0.1 | 0.02528 |  | 0.06419 | LSB | schematic | CI 2026-12-21c |
-| ladder_cm: ladder CM against summing-node CM over the three input common modes | at most 15 | 1.733 |  | 2.526 | mV | schematic | CI 2026-12-21c |
-| decision: comparator decision time at 1 mV overdrive, clock pin to SR output | at most 2 | 0.6763 |  | 1.942 | ns | schematic | CI 2026-12-21c |
-| clock_duty: duty cycle of the buffered retime clock | at least 48 and at most 52 | 49.83 | 49.96 | 50 | % | schematic | CI 2026-12-21c |
-| summing_pole: summing-node time constant with the seven comparators and wiring | at most 1 | 0.5454 | 0.6873 | 0.8749 | ns | schematic | CI 2026-12-21c |
-| offset: input-referred offset of integrator1_dac from mismatch, mean of codes 3 and 4 with complementary units, 0.5 % of full scale | at most 8 | -7.211 | -7.211 to 6.41 (3sigma of 30 samples) | 6.41 | mV | extracted | CI 2026-12-21c |
-| dwa_in_ngspice: DWA unit selections in d_cosim against the expected rotation, with a reset during the run | at most 0 | 0 | 0 | 0 |  | extracted | CI 2026-12-21c |
-| retime_capture: retime outputs against the DWA selection they should capture on the falling edge | at most 0 | 0 | 0 | 0 |  | extracted | CI 2026-12-21c |
-| retime_delay: clock edge to the crossing of a retime's complementary outputs | at most 0.5 | 0.1313 | 0.169 | 0.2408 | ns | extracted | CI 2026-12-21c |
-| dac_settle: main DAC unit current within 1 % of its final value after the falling edge | at most 0.5 | 0.2226 | 0.2982 | 0.4336 | ns | extracted | CI 2026-12-21c |
-| main_dac_compliance: lowest output voltage at which a main DAC unit stays within 1 % of its current | at most 0.4 | 0.1799 | 0.2111 | 0.2666 | V | schematic | CI 2026-12-21c |
-| direct_dac_compliance: lowest output voltage at which a direct DAC unit stays within 1 % of its current | at most 0.3 | 0.1798 | 0.2114 | 0.2668 | V | schematic | CI 2026-12-21c |
-| direct_delay: direct DAC path at the comparator latch inputs, first moment of its step response from the deciding clock edge, in periods | at most 0.57 | 0.541 | 0.5515 | 0.5673 | T | extracted | CI 2026-12-21c |
-| comparator_offset: input-referred offset of the middle comparator from mismatch, against its own ladder taps (a budget of the plan) | at most 5 | 6.369 | 6.369 (sigma of 30 samples) | 6.369 | mV | schematic | CI 2026-12-21c |
-| opamp1_noise: SNDR lost to opamp1's own share of the in-band input noise, worst tone (model, noise estimated from .noise) | at most 0.5 | 0.03692 | 0.04855 | 0.04855 | dB | model | CI 2026-12-21c |
-| opamp1_out_cm: opamp1 output common mode in the loop bench, so that a saturated amplifier cannot pass | at least 0.45 and at most 0.65 | 0.5273 | 0.5362 | 0.5394 | V | extracted | CI 2026-12-21c |
-| opamp1_out_diff: opamp1 differential output in the loop bench, so that a saturated amplifier cannot pass | at least -20 and at most 20 | -4.013e-09 | 1.061e-09 | 5.818e-09 | mV | extracted | CI 2026-12-21c |
+| sndr: SNDR, -6 dBFS tone, worst of tones in 45 to 55 kHz, 250 kHz band, after trim (model) | at least 64 | 66.1 | 68.03 | 68.71 | dB | model | CI 2026-12-21d |
+| eld_loss: SNDR loss with the loop delay at 0.6 T instead of 0.5 T (model) | at most 3 | 0.6144 | 1.166 | 1.302 | dB | model | CI 2026-12-21d |
+| dr: dynamic range (model) (stretch) | at least 72 | 80.54 | 80.54 | 80.54 | dB | model | CI 2026-12-21d |
+| peak_sndr: peak SNDR (model) (stretch) | at least 68 | 69.58 | 69.58 | 69.58 | dB | model | CI 2026-12-21d |
+| ntf_peak: peak NTF gain of the solved loop coefficients (model) | at most 3.5 | 2.8 | 3.044 | 3.348 | dB | model | CI 2026-12-21d |
+| agreement: mean code of the model against the transistors, -6 dBFS DC input, in % of full scale | at most 0.5 | 0.02286 | 0.08214 | 0.2221 | % | model and extracted | CI 2026-12-21d |
+| pm1: first op-amp differential phase margin in its integrator load | at least 55 | 66.11 | 73.01 | 79.47 | deg | extracted | CI 2026-12-21d |
+| ugf1: first op-amp unity-gain frequency in its integrator load | at least 48 | 55.35 | 82.74 | 130 | MHz | extracted | CI 2026-12-21d |
+| cm_pm1: first op-amp common-mode loop phase margin | at least 45 | 49.69 | 54.34 | 58.99 | deg | extracted | CI 2026-12-21d |
+| dac_sigma: main DAC unit current mismatch before averaging, sigma of one unit against the array mean | at most 0.5 | 0.2613 | 0.2613 (sigma of 30 samples) | 0.2613 | % | extracted | CI 2026-12-21d |
+| pm2: second op-amp differential phase margin in its integrator load | at least 45 | 58.28 | 65.57 | 72.91 | deg | schematic | CI 2026-12-21d |
+| cm_pm2: second op-amp common-mode loop phase margin | at least 45 | 54.28 | 55.22 | 58.71 | deg | schematic | CI 2026-12-21d |
+| vtoi_pm: V-to-I loop phase margin | at least 45 | 65.05 | 70.68 | 73.91 | deg | schematic | CI 2026-12-21d |
+| startup: DAC reference current within 1 % of final after avdd passes 90 % | at most 5 | 0.5167 | 0.9427 | 2.857 | us | schematic | CI 2026-12-21d |
+| dc_code: mean code error over 200 cycles after settling, -6 dBFS DC input, in % of full scale (transistors) | at most 1 | 0 | 0.07143 | 0.2143 | % | extracted | CI 2026-12-21d |
+| transfer: mean code error across the input range, in % of full scale (transistors) | at most 1 | 0 | 0 to 0.1429 | 0.1429 | % | extracted | CI 2026-12-21d |
+| power: analog supply power, -6 dBFS DC input (transistors) | at most 11 | 2.292 | 2.292 | 2.292 | mW | extracted | CI 2026-12-21d |
+| dwa_bench: mismatches of the DWA RTL against its reference model | at most 0 | 0 | 0 | 0 |  | logic | CI 2026-12-21d |
+| dwa_cycles: cycles checked by the DWA testbench | at least 10000 | 1.2e+04 | 1.2e+04 | 1.2e+04 |  | logic | CI 2026-12-21d |
+| dwa_reset: DWA outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | logic | CI 2026-12-21d |
+| dwa_route: DWA routing violations after the stock flow | at most 0 | 0 | 0 | 0 |  | logic | CI 2026-12-21d |
+| dwa_slow_setup: DWA setup slack, slow corner, 5 % derate | at least 0 | 4.846 | 4.846 | 4.846 | ns | logic | CI 2026-12-21d |
+| dwa_slow_hold: DWA hold slack, slow corner, 5 % derate | at least 0 | 1.274 | 1.274 | 1.274 | ns | logic | CI 2026-12-21d |
+| dwa_fast_setup: DWA setup slack, fast corner, 5 % derate | at least 0 | 10.07 | 10.07 | 10.07 | ns | logic | CI 2026-12-21d |
+| dwa_fast_hold: DWA hold slack, fast corner, 5 % derate | at least 0 | 0.417 | 0.417 | 0.417 | ns | logic | CI 2026-12-21d |
+| trim_residue: integrator1 replica unity-gain frequency against fs/2pi after the trim code is chosen | at least -6 and at most 6 | -4.872 | 2.522 | 3.517 | % | extracted | CI 2026-12-21d |
+| startup_final: reference current after start-up against vref over the measured R_ref, worse of the 1 us and 10 ms ramps | at most 3 | 0.0412 | 0.06447 | 0.08821 | % | schematic | CI 2026-12-21d |
+| headroom: smallest saturation margin of the input pairs, tails, DAC devices and CM sinks | at least 50 | 81.67 |  | 82.58 | mV | schematic | CI 2026-12-21d |
+| thresholds: largest comparator threshold error over the three input common modes | at most 0.1 | 0.02528 |  | 0.06419 | LSB | schematic | CI 2026-12-21d |
+| ladder_cm: ladder CM against summing-node CM over the three input common modes | at most 15 | 1.733 |  | 2.526 | mV | schematic | CI 2026-12-21d |
+| decision: comparator decision time at 1 mV overdrive, clock pin to SR output | at most 2 | 0.6763 |  | 1.942 | ns | schematic | CI 2026-12-21d |
+| clock_duty: duty cycle of the buffered retime clock | at least 48 and at most 52 | 49.83 | 49.96 | 50 | % | schematic | CI 2026-12-21d |
+| summing_pole: summing-node time constant with the seven comparators and wiring | at most 1 | 0.5454 | 0.6873 | 0.8749 | ns | schematic | CI 2026-12-21d |
+| offset: input-referred offset of integrator1_dac from mismatch, mean of codes 3 and 4 with complementary units, 0.5 % of full scale | at most 8 | -7.211 | -7.211 to 6.41 (3sigma of 30 samples) | 6.41 | mV | extracted | CI 2026-12-21d |
+| dwa_in_ngspice: DWA unit selections in d_cosim against the expected rotation, with a reset during the run | at most 0 | 0 | 0 | 0 |  | extracted | CI 2026-12-21d |
+| retime_capture: retime outputs against the DWA selection they should capture on the falling edge | at most 0 | 0 | 0 | 0 |  | extracted | CI 2026-12-21d |
+| retime_delay: clock edge to the crossing of a retime's complementary outputs | at most 0.5 | 0.1313 | 0.169 | 0.2408 | ns | extracted | CI 2026-12-21d |
+| dac_settle: main DAC unit current within 1 % of its final value after the falling edge | at most 0.5 | 0.2226 | 0.2987 | 0.4346 | ns | extracted | CI 2026-12-21d |
+| main_dac_compliance: lowest output voltage at which a main DAC unit stays within 1 % of its current | at most 0.4 | 0.1799 | 0.2111 | 0.2666 | V | schematic | CI 2026-12-21d |
+| direct_dac_compliance: lowest output voltage at which a direct DAC unit stays within 1 % of its current | at most 0.3 | 0.1798 | 0.2114 | 0.2668 | V | schematic | CI 2026-12-21d |
+| direct_delay: direct DAC path at the comparator latch inputs, first moment of its step response from the deciding clock edge, in periods | at most 0.57 | 0.541 | 0.5515 | 0.5673 | T | extracted | CI 2026-12-21d |
+| comparator_offset: input-referred offset of the middle comparator from mismatch, against its own ladder taps (a budget of the plan) | at most 5 | 6.369 | 6.369 (sigma of 30 samples) | 6.369 | mV | schematic | CI 2026-12-21d |
+| opamp1_noise: SNDR lost to opamp1's own share of the in-band input noise, worst tone (model, noise estimated from .noise) | at most 0.5 | 0.03391 | 0.04091 | 0.04468 | dB | model | CI 2026-12-21d |
+| core_bias_v: bench sources of the drawn core's own configuration (make core-bias) against the bias cell and the next stage's common modes, largest difference | at most 1 | 4.616e-05 | 4.616e-05 | 4.911e-05 | mV | extracted | CI 2026-12-21d |
+| core_bias_ib: opamp1's bias current in the drawn core's own configuration (make core-bias) against the bias cell's | at most 1 | 8.47e-07 | 3.226e-05 | 3.226e-05 | % | extracted | CI 2026-12-21d |
+| opamp1_out_cm: opamp1 output common mode in the loop bench, so that a saturated amplifier cannot pass | at least 0.45 and at most 0.65 | 0.5273 | 0.5362 | 0.5394 | V | extracted | CI 2026-12-21d |
+| opamp1_out_diff: opamp1 differential output in the loop bench, so that a saturated amplifier cannot pass | at least -20 and at most 20 | -7.837e-09 | 5.006e-09 | 5.006e-09 | mV | extracted | CI 2026-12-21d |
 <!-- end of results table -->
 
-The model's own path delays, from its block figures, against the transistor bench loop_delay in the same run (CI 2026-12-21b, equal in CI 2026-12-21c; periods after the deciding clock edge):
+The model's own path delays, from its block figures, against the transistor bench loop_delay in the same run (CI 2026-12-21d, equal to three decimals in CI 2026-12-21b and c; periods after the deciding clock edge):
 
 | Corner | Direct path, model | Direct path, loop_delay | Main path, model | Main path, loop_delay |
 |---|---|---|---|---|
@@ -113,7 +115,7 @@ The model's own path delays, from its block figures, against the transistor benc
 | ff_cold | 0.544 | 0.541 | 0.583 | 0.584 |
 | ff_hot | 0.554 | 0.542 | 0.605 | 0.605 |
 
-The sndr row is judged on the model's own mismatch sample (seed 1). The comparator offsets, 6.37 mV sigma against a threshold spacing of 73 mV at the summing node, bend the quantizer's transfer, and the harmonics that this puts in the band are suppressed only by the loop's in-band NTF (about -41 dB at 200 kHz). The SNDR therefore depends on the sample. `make offset-spread` runs the model of a corner again with the offsets of each of the 30 comparator_offset samples (measured at tt) in place of its own (`doc/runs/offset_spread.log`, from CI 2026-12-21b):
+The sndr row is judged on the model's own mismatch sample (seed 1). The comparator offsets, 6.37 mV sigma against a threshold spacing of 73 mV at the summing node, bend the quantizer's transfer, and the harmonics that this puts in the band are suppressed only by the loop's in-band NTF (about -41 dB at 200 kHz). The SNDR therefore depends on the sample. `make offset-spread` runs the model of a corner again with the offsets of each of the 30 comparator_offset samples (measured at tt) in place of its own (`doc/runs/offset_spread.log`, from CI 2026-12-21b, before the model carried the DAC's transition charge; not run again since):
 
 | Corner | Min | Median | Max | Samples below 64 dB |
 |---|---|---|---|---|
