@@ -16,7 +16,7 @@ option numdgt=9
 save v(clk) v(inp_source) v(inn_source) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.sump) v(xdut.sumn) v(xdut.vg1p) v(xdut.vg1n)
 * reltol 1e-4 without device bypass: with dc_code's settings (reltol 1e-3 and bypass) a tone record at
-* ff_hot read 7 dB low, with reltol 1e-5 it agreed with these (make tone-settings, doc/runs/tone_settings.log).
+* ff_hot read 6 dB low; make tone-settings sets those and reltol 1e-5 in their place (doc/runs/tone_settings.log).
 option reltol=1e-4
 option bypass=0
 tran 1n 66.015u 0 5n

@@ -97,7 +97,7 @@ The project also needs ngspice with d_cosim and Verilator (for `make dwa`), xsch
 | model/ | behavioural model of the loop and the coefficient solver (`python3 -m model.solve`) |
 | flow/ | the DWA's OpenROAD flow script, its configuration and SDC |
 | benches/ | ngspice testbenches and their measurement scripts |
-| signoff/ | sign-off configurations, the locked limits, the crossed corners and the pending list |
+| signoff/ | sign-off configurations, the locked limits, the crossed corners, the tone run and the pending list |
 | tests/ | unit tests of the project's measurement code, and planted faults |
 | doc/ | datasheet and its plot scripts, design review, design failures, crossed corners, recorded runs |
 
