@@ -304,8 +304,8 @@ covers the case, or the part that will carry it while that part is not built; su
      - serious
      - ``make tone`` runs the whole loop on transistors at every corner with the model beside it. It
        found two causes. The loop transient's settings (reltol 1e-3 with device bypass) cost up to 6 dB
-       in a tone record (61.7 against 68.0 and 66.9 dB at ff_hot), so the tone run uses reltol 1e-4
-       without bypass. The drawn core's db route passed the DAC unit's tail and d's did not, so a unit
+       in a tone record (61.7 against 68.0 and 66.9 dB at ff_hot, and 67.1 dB at reltol 1e-5), so the tone
+       run uses reltol 1e-4 without bypass. The drawn core's db route passed the DAC unit's tail and d's did not, so a unit
        put the same charge into the virtual grounds at both its transitions, which DWA's signal-dependent
        count of transitions turned into H2: d's route now passes the tail as db's does, which halves the
        charge, and the model bench measures what remains at every corner (``model_transitions``) and

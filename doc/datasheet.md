@@ -138,7 +138,7 @@ The sndr row is judged on the model, so `make tone` runs the whole loop on trans
 
 The bound is 1.5 dB plus two standard deviations of the two records' mean, from the model's own records. At every corner the transistors reach 64 dB with the noise added (64.7 dB at worst), and at four corners they agree with the model within the bound. At ff_cold the model stands 4.75 dB above them, with the excess at the band's upper edge, where the shaped quantization noise rules; its cause is not found, and the corner stays open in `signoff/pending`. These records have no mismatch, where the sndr row holds one mismatch sample of the comparators and DAC units.
 
-With dc_code's loop transient settings (reltol 1e-3 with device bypass) one such record at ff_hot read 61.7 dB with H3 and H5 near -65 dBc (`make tone-settings`, `doc/runs/tone_settings.log`), so the tone run uses the tighter settings, at 1.0 to 1.2 CPU-s a period.
+With dc_code's loop transient settings (reltol 1e-3 with device bypass) one such record at ff_hot read 61.7 dB with H3 and H5 near -65 dBc, and one at reltol 1e-5 without bypass read 67.1 dB (`make tone-settings`, `doc/runs/tone_settings.log`), against 68.0 and 66.9 dB at the tone run's own reltol 1e-4. So the tone run uses reltol 1e-4 without bypass, at 1.0 to 1.2 CPU-s a period (1.9 at reltol 1e-5 and 0.53 with dc_code's settings).
 
 ## Curves
 
