@@ -72,5 +72,5 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **thresholds at ss_cold ran past its 10 minutes** in the CI run, where the machine was shared with other simulations. It took about 4 minutes alone. Its limit is now 25 minutes.
 
 ## Transistor tone run
-- **Tone records read up to 6 dB low with the loop transient's own settings.** With reltol 1e-3 and device bypass, the settings of dc_code's loop transient, a 2048-period record at ff_hot read 61.7 dB, with H3 at -64.1 and H5 at -65.7 dBc and an in-band floor about 7 dB above the model's (`make tone-settings`, `doc/runs/tone_settings.log`). The same stimulus at reltol 1e-4 without bypass read 68.0 and 66.9 dB over two records, with H3 near -76 dBc, against the model's 67.2 dB (`make tone`, `doc/runs/tone.log`), and one record at reltol 1e-5 without bypass read 67.1 dB with H3 at -76.3 dBc (`make tone-settings`). Bypass skips the re-evaluation of devices whose terminals moved less than the tolerance, and in a tone record those small errors add up into harmonics and an in-band floor that a DC mean code does not show. The tone run now uses reltol 1e-4 without bypass, at about twice the CPU time (1.0 to 1.1 CPU-s a period, under the load of the whole make tone run). dc_code keeps its settings for the DC mean code, which its deck records as unchanged without bypass at ss_cold.
-- **H2 from the main DAC units' transitions.** On the extracted core a unit put about 0.07 fC more into the p side at each transition, whichever its direction (5.6e-5 to 7.1e-5 of the full-scale charge per period at ff_hot, ss_hot and tt; against 0.6e-5 on the schematic core at ff_hot), where a unit whose transitions mirror each other puts in none. db's route to the n switch ran past the unit's tail node (0.094 fF to it, against none for d), so each edge of db pushed charge into the tail, which the switch that is on afterwards takes from its own virtual ground: the p side at a rising transition, less from the n side at a falling one. With DWA the number of units that change at an edge follows the signal, so the charge, which the loop passes on unshaped, made H2: the model on the ff_hot block figures with 4.7e-5 of it gives H2 at -77 dBc against -93 dBc without (hand run). On the schematic core 3 fF more on db moved the charge by -0.09 fC and 3 fF more on d by +0.09 fC (hand runs of the transition bench). d's route now runs on past the n switch as db's does (0.074 fF to the tail), and the charge fell to 3.8e-5 to 4.0e-5 at the same corners. The model bench measures it at every corner (model_transitions) and the model adds it at each unit transition, so that the model's H2 follows the transistors' (`make tone`: -77.9, -77.3 and -78.4 dBc against -78.7, -73.8 and -76.6 dBc at tt, ss_hot and ff_hot).
+- **Tone records read up to 6 dB low with the loop transient's own settings.** With reltol 1e-3 and device bypass, the settings of dc_code's loop transient, a 2048-period record at ff_hot read 61.7 dB, with H3 at -64.1 and H5 at -65.7 dBc and an in-band floor about 7 dB above that of the records at reltol 1e-4 (`make tone-settings`, `doc/runs/tone_settings.log`). The same stimulus at reltol 1e-4 without bypass read 68.0 and 66.9 dB over two records, with H3 near -76 dBc, against the model's 67.2 dB (`make tone`, `doc/runs/tone.log`), and one record at reltol 1e-5 without bypass read 67.1 dB with H3 at -76.3 dBc (`make tone-settings`). Bypass skips the re-evaluation of devices whose terminals moved less than the tolerance, and in a tone record those small errors add up into harmonics and an in-band floor that a DC mean code does not show. The tone run now uses reltol 1e-4 without bypass, at about twice the CPU time (1.0 to 1.2 CPU-s a period, under the load of the whole make tone run). dc_code keeps its settings for the DC mean code, which its deck records as unchanged without bypass at ss_cold.
+- **H2 from the main DAC units' transitions.** On the extracted core a unit put about 0.07 fC more into the p side at each transition, whichever its direction (5.6e-5 to 7.1e-5 of the full-scale charge per period at ff_hot, ss_hot and tt; against 0.6e-5 on the schematic core at ff_hot), where a unit whose transitions mirror each other puts in none. db's route to the n switch ran past the unit's tail node (0.094 fF to it, against less than 0.04 fF for d). The likely path: each edge of db pushes charge into the tail, which the switch that is on afterwards settles from its own virtual ground, the p side at a rising transition and the n side, the other way, at a falling one. With DWA the number of units that change at an edge follows the signal, so the charge, which the loop passes on unshaped, made H2: the model on the ff_hot block figures with 4.7e-5 of it gives H2 at -77 dBc against -93 dBc without (hand run). On the schematic core 3 fF more on db moved the charge by -0.09 fC and 3 fF more on d by +0.09 fC (hand runs of the transition bench). d's route now runs on past the n switch as db's does (0.074 fF to the tail), and the charge fell to 3.8e-5 to 4.0e-5 at the same corners. The model bench measures it at every corner (model_transitions) and the model adds it at each unit transition, so that the model's H2 follows the transistors' (`make tone`: -77.9, -77.3 and -78.4 dBc against -78.7, -73.8 and -76.6 dBc at tt, ss_hot and ff_hot).
