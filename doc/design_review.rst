@@ -305,10 +305,10 @@ covers the case, or the part that will carry it while that part is not built; su
      - ``make tone`` runs the whole loop on transistors at every corner with the model beside it. It
        found two causes. The loop transient's settings (reltol 1e-3 with device bypass) cost up to 6 dB
        in a tone record (61.7 against 68.0 and 66.9 dB at ff_hot, and 67.1 dB at reltol 1e-5), so the tone
-       run uses reltol 1e-4 without bypass. The drawn core's db route passed the DAC unit's tail and d's did not, so a unit
+       run uses reltol 1e-4 without bypass. The drawn core's db route passed the DAC unit's tail, d's hardly, so a unit
        put the same charge into the virtual grounds at both its transitions, which DWA's signal-dependent
-       count of transitions turned into H2: d's route now passes the tail as db's does, which halves the
-       charge, and the model bench measures what remains at every corner (``model_transitions``) and
+       count of transitions turned into H2: d's route now passes the tail as db's does, which cuts the
+       charge by a third to a half, and the model bench measures what remains at every corner (``model_transitions``) and
        adds it at each unit transition. With both, the transistors read 64.9 to 68.6 dB (64.7 dB at
        least with the noise estimate added) and agree with the model at four corners; at ff_cold the
        model stands 4.75 dB above them, past its bound, and stays in ``signoff/pending``.
