@@ -78,8 +78,7 @@ def write_table(rows, source, path):
     for column, port, kind, scale in COLUMNS:
         # a current source sinks its value from the port to avss
         lines.append(f"b{port} {port} avss {kind} =\n+ {select(rows, column, scale)}")
-    found = {name: {"one": 1.0} for name, _, _ in (row for row, _ in rows)}
-    lines.append("bfound found avss v =\n+ " + select([(row, found[row[0]]) for row, _ in rows], "one", 1.0))
+    lines.append("bfound found avss v =\n+ " + select([(row, {"found": 1.0}) for row, _ in rows], "found", 1.0))
     lines.append(".ends core_bias")
     Path(path).write_text("\n".join(lines) + "\n")
 

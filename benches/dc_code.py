@@ -12,9 +12,7 @@ import dc_code_post
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
-# vin_amp and vin_hz are the tone of the tone bench, which the loop deck shares; dc_code sets none.
-DEFAULTS = {"vin_dc": 0.4, "cm_in": 0.70, "vref_dc": 0.400, "dwa_delay": 7.28e-9, "trim_code": 3,
-            "vin_amp": 0.0, "vin_hz": 46875.0}
+DEFAULTS = {"vin_dc": 0.4, "cm_in": 0.70, "vref_dc": 0.400, "dwa_delay": 7.28e-9, "trim_code": 3}
 LOOP_PERIODS = 221
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -66,6 +64,11 @@ def figures(text):
     return found
 
 
+def failures(log):
+    """The lines of an ngspice log that void its run."""
+    return [line for line in log.splitlines() if re.search(r"(?i)\berror\b|fatal|aborted|timestep too small", line)]
+
+
 def run(deck_text, name, folder):
     """One ngspice run; returns its figures and CPU seconds, or raises if it failed."""
     deck = folder / f"{name}.sp"
@@ -76,7 +79,7 @@ def run(deck_text, name, folder):
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    bad = [line for line in log.splitlines() if re.search(r"(?i)\berror\b|fatal|aborted|timestep too small", line)]
+    bad = failures(log)
     if result.returncode != 0 or bad:
         raise RuntimeError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(bad[:3])}")
     return figures(result.stdout), cpu

@@ -2,6 +2,8 @@ dc_code loop: whole modulator, mean output code at a DC input
 .include ../spice/ctdsm.spice
 .include clock_32mhz.inc
 
+* no tone on the DC input
+.param vin_amp=0 vin_hz=46875
 .include loop_dut.inc
 
 .control

@@ -75,7 +75,6 @@ def simulate(folder, header, netlist, values, sample_header=None):
 
     transitions = run("model_transitions.sp", "model_transitions")
     raw["main_transition_error"] = dc_code.need(transitions, "main_transition_error", "model_transitions")
-    raw["steady_spread_fc"] = dc_code.need(transitions, "steady_spread_fc", "model_transitions")
 
     if sample_header is not None:
         comparators = run("comparator_offset.sp", "comparator_offset", sample=True)

@@ -37,7 +37,8 @@ set num_threads=1
 save i(vgpin) i(vgnin)
 tran 5p 420n 0 20p
 let idiff = i(vgpin) - i(vgnin)
-* Q in fC of each window; a failed measure leaves q at 1e6 fC, which the checks below refuse.
+* Q in fC of each window; a failed measure leaves q at 1e6 fC, which puts main_transition_error far
+* outside the small fraction that model_blocks.py accepts.
 let q = vector(12)
 let k = 0
 while k < 12

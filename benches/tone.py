@@ -26,6 +26,7 @@ import dc_code_post
 import make_clock
 import model_blocks
 from model import blocks as model_blocks_set
+from model import figures as model_figures
 from model import loop, spectrum
 
 RECORDS = 2
@@ -93,13 +94,8 @@ def summary(results, prefix=""):
 
 
 def with_noise_db(sndr, blocks, amplitude):
-    """SNDR with the model's input-referred noise added to the error in power.
-
-    The noise is the white level and 1/f corner of the integrator figures, from the record's
-    lowest band bin to the band edge, where the loop passes the input at unity gain.
-    """
-    low, band = spectrum.FIRST_BIN * blocks.fs / PERIODS, spectrum.BAND_HZ
-    noise = blocks.input_noise_psd * (band - low + blocks.input_noise_corner_hz * np.log(band / low))
+    """SNDR with the model's input-referred noise over the record's band added to the error in power."""
+    noise = model_figures.input_noise_power(blocks, PERIODS)
     signal = (amplitude * blocks.full_scale_v) ** 2 / 2
     return float(-10 * np.log10(10 ** (-sndr / 10) + noise / signal)), float(np.sqrt(noise))
 
@@ -124,9 +120,7 @@ def run_record(deck_text, folder, outcome, key):
         process = subprocess.Popen(["ngspice", "-b", "tone.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    text = (folder / "tone.log").read_text()
-    bad = [line for line in text.splitlines()
-           if any(word in line.lower() for word in (" error", "error:", "fatal", "aborted", "timestep too small"))]
+    bad = dc_code.failures((folder / "tone.log").read_text())
     outcome[key] = (process.returncode, bad, usage.ru_utime + usage.ru_stime)
 
 

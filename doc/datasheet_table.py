@@ -9,6 +9,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import dc_code  # noqa: E402  (inlines a deck's includes as the benches do)
 BEGIN = "<!-- results table: written by doc/datasheet_table.py, do not edit by hand -->"
 END = "<!-- end of results table -->"
 CORE = re.compile(r"^\s*(x\S*|\+)\s.*\bintegrator1_dac\s*$", re.MULTILINE | re.IGNORECASE)
@@ -29,19 +32,6 @@ def rows_and_benches(config_path):
     return {spec["name"]: spec for spec in specs}, benches
 
 
-def deck_text(path, depth=0):
-    """A deck with the text of the files that it includes from its own folder, as ngspice reads it."""
-    text = path.read_text()
-    if depth > 8:
-        raise ValueError(f"{path}: includes nested too deep")
-    parts = [text]
-    for name in re.findall(r"(?im)^\.include\s+(\S+)", text):
-        included = path.parent / name.strip("'\"")
-        if included.is_file():
-            parts.append(deck_text(included, depth + 1))
-    return "\n".join(parts)
-
-
 def source(bench):
     """model, extracted or schematic: what the bench's figures come from."""
     if bench["name"] == "model":
@@ -51,7 +41,7 @@ def source(bench):
     if "integrator1_dac" in bench.get("cell", []):
         return "extracted"
     deck = bench.get("deck")
-    if deck and CORE.search(deck_text(ROOT / deck)):
+    if deck and CORE.search(dc_code.inline((ROOT / deck).read_text(), (ROOT / deck).parent)):
         return "extracted"
     return "logic" if "no_corners" in bench else "schematic"
 

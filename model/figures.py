@@ -35,6 +35,13 @@ def sweep(blocks, levels_dbfs=spectrum.SWEEP_DBFS, samples=SAMPLES, settle=SETTL
                              spectrum.BAND_HZ, frequency) for level in levels_dbfs]
 
 
+def input_noise_power(blocks, samples=SAMPLES):
+    """The model's input-referred noise in V^2, white level and 1/f corner, from the lowest band bin
+    of a record of `samples` periods to the band edge, where the loop passes the input at unity gain."""
+    low, band = spectrum.FIRST_BIN * blocks.fs / samples, spectrum.BAND_HZ
+    return blocks.input_noise_psd * (band - low + blocks.input_noise_corner_hz * np.log(band / low))
+
+
 def noise_cost_db(blocks, sndr_db, share, level_dbfs=TONE_DBFS, samples=SAMPLES):
     """SNDR lost to a share of the input-referred noise, against a record's in-band error power.
 
@@ -45,9 +52,7 @@ def noise_cost_db(blocks, sndr_db, share, level_dbfs=TONE_DBFS, samples=SAMPLES)
     """
     if not 0 <= share <= 1:
         raise ValueError(f"a noise share of {share} is not a fraction")
-    low, band = spectrum.FIRST_BIN * blocks.fs / samples, spectrum.BAND_HZ
-    noise = blocks.input_noise_psd * (band - low + blocks.input_noise_corner_hz * np.log(band / low))
-    part = share * noise / blocks.full_scale_v ** 2
+    part = share * input_noise_power(blocks, samples) / blocks.full_scale_v ** 2
     error = 10 ** (level_dbfs / 10) / 2 * 10 ** (-sndr_db / 10)
     if part >= error:
         raise ValueError("the noise share is larger than the whole in-band error")

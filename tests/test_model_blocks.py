@@ -137,7 +137,6 @@ def synthetic_raw(int1_zero_hz=INT1["zero_hz"]):
         "comparator_mv": [threshold + offset for threshold, offset in zip(LADDER_MV, OFFSET_MV)],
         "opamp1_noise_share": 0.2,
         "main_transition_error": 5e-5,
-        "steady_spread_fc": 0.01,
     }
 
 
