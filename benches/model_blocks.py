@@ -15,22 +15,35 @@ FULL_SCALE = 0.8  # differential peak, V
 UNITS = 7
 PERIOD = 31.25e-9
 JITTER_RMS = 5e-12
-FIT_BAND = (150e3, 40e6)  # integrator fits, Hz; below, the open-loop replica couples x2 back into x1
+FIT_BAND = (200e3, 40e6)  # integrator fits, Hz; below, the open-loop replica couples x2 back into x1
 POLE_BAND = (1e6, 300e6)  # summing node and preamplifier fits, Hz
 
 
 # SIMULATIONS
 
+SWITCH = re.compile(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*[01]\s*$")
+
+
+def _switched(header, folder, name, on):
+    text = Path(header).read_text()
+    if not SWITCH.search(text):
+        raise ValueError(f"{header}: no MC_MM_SWITCH line to set")
+    return SWITCH.sub(f".param MC_MM_SWITCH={int(on)}", text), Path(folder) / name
+
+
 def mismatch_header(header, folder, seed):
     """A copy of signoff's header with the kit's mismatch switched on and a fixed seed."""
-    text = Path(header).read_text()
-    if not re.search(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", text):
-        raise ValueError(f"{header}: no MC_MM_SWITCH=0 line to switch on")
-    text = re.sub(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", ".param MC_MM_SWITCH=1", text)
+    text, path = _switched(header, folder, "mismatch_header.spice", True)
     text = re.sub(r"(?im)^(\.option\s.*?)\bseed\s*=\s*\d+", rf"\1seed={seed}", text)
     if f"seed={seed}" not in text:
         text = text.rstrip("\n") + f"\n.option seed={seed}\n"
-    path = Path(folder) / "mismatch_header.spice"
+    path.write_text(text)
+    return str(path)
+
+
+def nominal_header(header, folder):
+    """A copy of signoff's header with the kit's mismatch switched off, for a mismatch sample's nominal runs."""
+    text, path = _switched(header, folder, "nominal_header.spice", False)
     path.write_text(text)
     return str(path)
 

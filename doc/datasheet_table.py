@@ -92,7 +92,10 @@ def table(values, specs, benches, run):
         typical = [value for where, value, _ in found if re.split(r"[ ,]", where)[0] == "tt"]
         typ = "" if not typical else (number(typical[0]) if len(typical) == 1
                                       else f"{number(min(typical))} to {number(max(typical))}")
-        if any("sample" in where for where, _, _ in found):
+        samples = {where.split(" sample ")[1] for where, _, _ in found if " sample " in where}
+        if samples:
+            typ = f"{typ} (each of {len(samples)} samples)"
+        elif any("sample" in where for where, _, _ in found):
             typ = f"{typ} ({found[0][0].split(', ', 1)[1]})"
         stretch = " (stretch)" if spec.get("stretch") else ""
         lines.append(f"| {name}: {spec.get('about', '')}{stretch} | {limit(spec)} | {number(min(numbers))} | {typ} | "

@@ -30,6 +30,15 @@ def test_min_typ_max_over_corners_in_either_order(tmp_path):
         assert cells[2:8] == ["at least 64", "63.25", "65.5", "66.75", "dB", "model"]
 
 
+def test_a_row_held_by_every_sample_gives_the_lowest_and_the_sample_count(tmp_path):
+    specs, benches = datasheet_table.rows_and_benches(ROOT / "signoff" / "ctdsm.toml")
+    body = ("sndr_mismatch,tt sample 2,65.25,dB,schematic\nsndr_mismatch,ss_hot sample 1,64.5,dB,schematic\n"
+            "sndr_mismatch,tt sample 1,66.75,dB,schematic\nsndr_mismatch,ss_hot sample 2,67.0,dB,schematic\n")
+    text = datasheet_table.table(datasheet_table.read_values(write(tmp_path, body)), specs, benches, "CI")
+    cells = [cell.strip() for cell in row_of(text, "sndr_mismatch").split("|")]
+    assert cells[3:6] == ["64.5", "65.25 to 66.75 (each of 2 samples)", "67"]
+
+
 def test_sources_follow_the_bench(tmp_path):
     specs, benches = datasheet_table.rows_and_benches(ROOT / "signoff" / "ctdsm.toml")
     assert datasheet_table.source(benches["dc_code"]) == "extracted"
