@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all cells layout layout-png test pytest signoff transfer crossed dwa-short-delay offset-spread tone tone-settings core-bias clock clean
+.PHONY: all cells layout layout-png test pytest signoff transfer crossed dwa-short-delay sndr-spread tone tone-settings core-bias clock clean
 
 all: cells dwa layout
 
@@ -39,6 +39,7 @@ CROSSED := ss_cold_hv,ff_hot_lv,ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot
 CROSSED_BENCHES := opamp1_loop opamp2_loop vtoi_loop startup dac_compliance clkbuf_duty dwa_cosim_check \
 	summer_check headroom loop_delay thresholds
 JOBS ?= 4
+SPREAD_JOBS ?= 8
 comma := ,
 
 # dc_code adds the trim residue at each crossed corner; its loop transients take another 70 CPU-min.
@@ -83,20 +84,13 @@ dwa-short-delay: all
 	  signoff sim signoff/ctdsm.toml dc_code --corner ff_cold --at vin_dc=0.4 --at dwa_delay=0.689e-9 \
 		--out build/dwa_short_delay 2>&1; } | tee doc/runs/dwa_short_delay.log
 
-# The model's SNDR at tt and ss_hot over the 30 comparator offset samples of the last `make test`. Each
-# sample's offsets, measured at tt, take the place of the model run's own sample.
-SPEC_RUN := build/signoff/ctdsm/spec
-RUN_NAME := the last make test
-offset-spread:
+# The sndr_mismatch row over 30 fixed-seed mismatch samples at every corner, where CI holds 6.
+# About 40 minutes on 8 cores of the faster machine.
+sndr-spread: all
 	@mkdir -p doc/runs
-	@echo "# Written by make offset-spread on $$(date -u +%F) from $(RUN_NAME), in $(SPEC_RUN)" > doc/runs/offset_spread.log
-	@for corner in tt ss_hot; do \
-	  echo "## $$corner" >> doc/runs/offset_spread.log; \
-	  $(PYTHON) doc/offset_spread.py $(SPEC_RUN)/model/$$corner \
-	    $$(ls -v $(SPEC_RUN)/comparator_offset/tt_sample_*/run.log) >> doc/runs/offset_spread.log 2>&1 \
-	    || { cat doc/runs/offset_spread.log; exit 1; }; \
-	done
-	cat doc/runs/offset_spread.log
+	{ echo "# Written by make sndr-spread on $$(date -u +%F)"; \
+	  signoff sim signoff/ctdsm.toml model --samples 30 -j $(SPREAD_JOBS) --out build/sndr_spread 2>&1; } \
+	  | tee doc/runs/sndr_spread.log
 
 # TESTS
 test: pytest signoff

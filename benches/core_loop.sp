@@ -16,8 +16,8 @@ xsrc vbn vbnc vbp vbpc vcmo ib1 vg2 vsum found avss core_bias
 * node, each held here at its common mode at this corner.
 xr12p bp vg2 avss sky130_fd_pr__res_high_po W=1 L=121.8 mult=1 m=1
 xr12n bn vg2 avss sky130_fd_pr__res_high_po W=1 L=121.8 mult=1 m=1
-xr1sp bp vsum avss sky130_fd_pr__res_high_po W=1 L=31.507 mult=1 m=1
-xr1sn bn vsum avss sky130_fd_pr__res_high_po W=1 L=31.507 mult=1 m=1
+xr1sp bp vsum avss sky130_fd_pr__res_high_po W=1 L=22.166 mult=1 m=1
+xr1sn bn vsum avss sky130_fd_pr__res_high_po W=1 L=22.166 mult=1 m=1
 
 .control
 set units=degrees

@@ -71,7 +71,7 @@ let g = mag(v(sump) - v(sumn))
 meas ac gain_dc find g at=1e6
 let g3 = gain_dc / sqrt(2)
 meas ac f3db when g = g3 fall=1
-let attenuation = gain_dc / 1.39158
+let attenuation = gain_dc / 1.38193
 let swing_mv = 1000 * attenuation * 0.8 * 0.7943 / 2
 let pole_ns = 1e9 / (2 * pi * f3db)
 print attenuation swing_mv pole_ns

@@ -49,9 +49,9 @@ Vx1n x1n 0 0.55
 Vx2p x2p 0 0.55
 Vx2n x2n 0 0.55
 
-* DIRECT DAC AT MID CODE, 3.5 units of 1.098 I_u per side
-Fdp sump 0 Vsense 0.54894
-Fdn sumn 0 Vsense 0.54894
+* DIRECT DAC AT MID CODE, 3.5 units of 1.5309 I_u per side
+Fdp sump 0 Vsense 0.76547
+Fdn sumn 0 Vsense 0.76547
 
 * CLOCK
 Vclk clkin 0 pulse(0 {vdd} {tedge-0.1n} 0.2n 0.2n {period/2-0.2n} {period})
@@ -103,11 +103,11 @@ foreach cm 0.65 0.70 0.75
   meas tran db find v(dif) at=$&tb
   meas tran va find v(vin) at=$&ta
   meas tran vb find v(vin) at=$&tb
-  let attenuation = (db - da) / (vb - va) / 1.39158
+  let attenuation = (db - da) / (vb - va) / 1.38193
   let lsb = 2 / 7 * attenuation * 0.8
 
   * trip of each comparator, midway between the last low and the first high sample
-  * The error is in LSB = 2/7 * A * 0.8 V, where A is the measured node gain over b = 1.39158.
+  * The error is in LSB = 2/7 * A * 0.8 V, where A is the measured node gain over b = 1.38193.
   let k = 0
   while k < 7
     let tk = -1

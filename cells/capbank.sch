@@ -11,19 +11,19 @@ C {devices/iopin.sym} -400 80 0 0 {name=p2 lab=t0}
 C {devices/iopin.sym} -400 120 0 0 {name=p3 lab=t1}
 C {devices/iopin.sym} -400 160 0 0 {name=p4 lab=t2}
 C {devices/iopin.sym} -400 200 0 0 {name=p5 lab=avss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=6.02 L=6.02 MF=7 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=5.83 L=5.83 MF=7 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l0 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l1 sig_type=std_logic lab=bot}
-T {fixed 0.7 C_nom with C_nom = 0.78 pF, 78 fF units, bottom plate on bot} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=C2 model=cap_mim_m3_1 W=6.02 L=6.02 MF=1 spiceprefix=X}
+T {fixed 0.7 C_nom with C_nom = 0.725 pF, 72.5 fF units, bottom plate on bot} 40 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=C2 model=cap_mim_m3_1 W=5.83 L=5.83 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l2 sig_type=std_logic lab=s0}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l3 sig_type=std_logic lab=bot}
 T {0.1 C_nom} 340 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C3 model=cap_mim_m3_1 W=6.02 L=6.02 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C3 model=cap_mim_m3_1 W=5.83 L=5.83 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 600 270 0 0 {name=l4 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 600 330 0 0 {name=l5 sig_type=std_logic lab=bot}
 T {0.2 C_nom} 640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C4 model=cap_mim_m3_1 W=6.02 L=6.02 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C4 model=cap_mim_m3_1 W=5.83 L=5.83 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 900 270 0 0 {name=l6 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l7 sig_type=std_logic lab=bot}
 T {0.4 C_nom} 940 340 0 0 0.2 0.2 {}

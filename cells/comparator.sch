@@ -77,8 +77,8 @@ stay saturated with 0.2 V at
 ss_cold and 0.67 V input CM} 890 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MTS
 L=1
-W=144
-nf=18
+W=288
+nf=36
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -93,11 +93,11 @@ C {devices/lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1240 0 0 1 {name=l14 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l15 sig_type=std_logic lab=ts}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=avdd}
-T {4.5 I_u, pair of sump and refp} 1310 40 0 0 0.25 0.25 {}
+T {9 I_u, pair of sump and refp} 1310 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MTR
 L=1
-W=144
-nf=18
+W=288
+nf=36
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -112,7 +112,46 @@ C {devices/lab_pin.sym} 1700 -30 0 0 {name=l17 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1660 0 0 1 {name=l18 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l19 sig_type=std_logic lab=tr}
 C {devices/lab_pin.sym} 1700 0 0 0 {name=l20 sig_type=std_logic lab=avdd}
-T {4.5 I_u, pair of sumn and refn} 1730 40 0 0 0.25 0.25 {}
+T {9 I_u, pair of sumn and refn} 1730 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 0 0 0 {name=MKP
+L=1
+W=16
+nf=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2540 -30 0 0 {name=lkp1 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 2500 0 0 1 {name=lkp2 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2540 30 0 0 {name=lkp3 sig_type=std_logic lab=bl}
+C {devices/lab_pin.sym} 2540 0 0 0 {name=lkp4 sig_type=std_logic lab=avdd}
+T {half a unit for the bleed bias} 2570 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 0 0 0 {name=MKD
+L=2
+W=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2960 -30 0 0 {name=lkd1 sig_type=std_logic lab=bl}
+C {devices/lab_pin.sym} 2920 0 0 1 {name=lkd2 sig_type=std_logic lab=bl}
+C {devices/lab_pin.sym} 2960 30 0 0 {name=lkd3 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 2960 0 0 0 {name=lkd4 sig_type=std_logic lab=avss}
+T {bleed diode, the bleeds' own length,
+so that they carry five times its current} 2990 40 0 0 0.25 0.25 {}
 T {PREAMP} 0 200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M1
 L=0.5
@@ -198,20 +237,58 @@ C {devices/lab_pin.sym} 1280 290 0 0 {name=l35 sig_type=std_logic lab=oy}
 C {devices/lab_pin.sym} 1280 260 0 0 {name=l36 sig_type=std_logic lab=tr}
 C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=RLX
 W=1
-L=36.36
+L=25.21
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 490 0 0 {name=l37 sig_type=std_logic lab=ox}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l38 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} -20 520 0 1 {name=l39 sig_type=std_logic lab=avss}
-T {12k: 4.5 I_u gives 0.31 V CM and a gain
-near 1.7. No load capacitor, because the
+C {sky130_fd_pr/nfet_01v8.sym} 1680 520 0 0 {name=MKX
+L=2
+W=10
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 490 0 0 {name=lkx1 sig_type=std_logic lab=ox}
+C {devices/lab_pin.sym} 1660 520 0 1 {name=lkx2 sig_type=std_logic lab=bl}
+C {devices/lab_pin.sym} 1700 550 0 0 {name=lkx3 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 1700 520 0 0 {name=lkx4 sig_type=std_logic lab=avss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 520 0 0 {name=MKY
+L=2
+W=10
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 490 0 0 {name=lky1 sig_type=std_logic lab=oy}
+C {devices/lab_pin.sym} 2080 520 0 1 {name=lky2 sig_type=std_logic lab=bl}
+C {devices/lab_pin.sym} 2120 550 0 0 {name=lky3 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 2120 520 0 0 {name=lky4 sig_type=std_logic lab=avss}
+T {bleed, 2.5 of each node's 9 I_u, so that the
+load keeps 0.31 V of CM at twice the gm} 1680 600 0 0 0.25 0.25 {}
+T {8.6k: 6.5 I_u gives 0.32 V CM and a gain
+near 2.4. No load capacitor, because the
 preamp lag adds to the direct DAC path's
 loop delay.} 50 560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 420 520 0 0 {name=RLY
 W=1
-L=36.36
+L=25.21
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -12,7 +12,7 @@ C {devices/iopin.sym} -400 -640 0 0 {name=p4 lab=vbn}
 C {devices/iopin.sym} -400 -600 0 0 {name=p5 lab=vbnc}
 C {devices/iopin.sym} -400 -560 0 0 {name=p6 lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=M1
-W=21.96
+W=30.62
 L=10
 nf=1
 mult=1
@@ -29,9 +29,9 @@ C {devices/lab_pin.sym} 220 -630 0 1 {name=l1 sig_type=std_logic lab=sink}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=l2 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 220 -570 0 1 {name=l3 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 220 -600 0 1 {name=l4 sig_type=std_logic lab=avss}
-T {unit sink, 1.098 times the main unit, so the direct path gives k0 = 0.39158} 140 -540 0 0 0.2 0.2 {}
+T {unit sink, 1.531 times the main unit, so the direct path gives k0 = 0.38193 at the node scale of the summer} 140 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -600 0 0 {name=M2
-W=20
+W=30.62
 L=0.5
 nf=2
 mult=1
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 580 -630 0 1 {name=l21 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 540 -600 0 0 {name=l22 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 580 -570 0 1 {name=l23 sig_type=std_logic lab=sink}
 C {devices/lab_pin.sym} 580 -600 0 1 {name=l24 sig_type=std_logic lab=avss}
-T {cascode on vbnc, the bias replica size in two fingers. Its knee sits below the 0.30 V compliance limit} 500 -540 0 0 0.2 0.2 {}
+T {cascode on vbnc at the bias replica density in two fingers. Its knee sits below the 0.30 V compliance limit} 500 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 -600 0 0 {name=M3
 W=2
 L=0.15

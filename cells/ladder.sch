@@ -101,18 +101,18 @@ so no string current
 reaches the replica} 1310 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=RL6
 W=8
-L=16.06
+L=23.454
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l17 sig_type=std_logic lab=tap6}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l18 sig_type=std_logic lab=tap5}
 C {devices/lab_pin.sym} -20 260 0 1 {name=l19 sig_type=std_logic lab=avss}
-T {699 ohm: 9 I_u gives
-A*0.8/7 = 36.0 mV per tap} 50 300 0 0 0.25 0.25 {}
+T {1000 ohm: 9 I_u gives
+A*0.8/7 = 51.4 mV per tap} 50 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 420 260 0 0 {name=RL5
 W=8
-L=16.06
+L=23.454
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 420 290 0 0 {name=l21 sig_type=std_logic lab=tap4}
 C {devices/lab_pin.sym} 400 260 0 1 {name=l22 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/res_high_po.sym} 840 260 0 0 {name=RL4
 W=8
-L=16.06
+L=23.454
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 840 290 0 0 {name=l24 sig_type=std_logic lab=tap3}
 C {devices/lab_pin.sym} 820 260 0 1 {name=l25 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=RL3
 W=8
-L=16.06
+L=23.454
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 1260 290 0 0 {name=l27 sig_type=std_logic lab=tap2}
 C {devices/lab_pin.sym} 1240 260 0 1 {name=l28 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/res_high_po.sym} 1680 260 0 0 {name=RL2
 W=8
-L=16.06
+L=23.454
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1680 290 0 0 {name=l30 sig_type=std_logic lab=tap1}
 C {devices/lab_pin.sym} 1660 260 0 1 {name=l31 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/res_high_po.sym} 2100 260 0 0 {name=RL1
 W=8
-L=16.06
+L=23.454
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -188,8 +188,8 @@ C {devices/lab_pin.sym} 0 1270 0 0 {name=l49 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 0 1330 0 0 {name=l50 sig_type=std_logic lab=tap3}
 C {devices/lab_pin.sym} -20 1300 0 1 {name=l51 sig_type=std_logic lab=avss}
 T {replica of both summer sides
-at 6.5 times the resistance:
-6.5 Ru} 50 1340 0 0 0.25 0.25 {}
+at 9.2 times the resistance:
+9.2 Ru} 50 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 420 1300 0 0 {name=RRN
 W=1
 L=101.45
@@ -199,27 +199,27 @@ mult=1}
 C {devices/lab_pin.sym} 420 1270 0 0 {name=l52 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 420 1330 0 0 {name=l53 sig_type=std_logic lab=tap3}
 C {devices/lab_pin.sym} 400 1300 0 1 {name=l54 sig_type=std_logic lab=avss}
-T {6.5 Ru} 470 1340 0 0 0.25 0.25 {}
+T {9.2 Ru} 470 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 840 1300 0 0 {name=RR1
 W=1
-L=105.03
+L=106.56
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 840 1270 0 0 {name=l55 sig_type=std_logic lab=vcmo}
 C {devices/lab_pin.sym} 840 1330 0 0 {name=l56 sig_type=std_logic lab=tap3}
 C {devices/lab_pin.sym} 820 1300 0 1 {name=l57 sig_type=std_logic lab=avss}
-T {3.25 R1s} 890 1340 0 0 0.25 0.25 {}
+T {4.6 R1s} 890 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 1300 0 0 {name=RR2
 W=1
-L=393.43
+L=387.66
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1260 1270 0 0 {name=l58 sig_type=std_logic lab=vcmo}
 C {devices/lab_pin.sym} 1260 1330 0 0 {name=l59 sig_type=std_logic lab=tap3}
 C {devices/lab_pin.sym} 1240 1300 0 1 {name=l60 sig_type=std_logic lab=avss}
-T {3.25 R2s} 1310 1340 0 0 0.25 0.25 {}
+T {4.6 R2s} 1310 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MRS
 L=10
 W=40.44
@@ -238,8 +238,8 @@ C {devices/lab_pin.sym} 20 1530 0 0 {name=l61 sig_type=std_logic lab=rep}
 C {devices/lab_pin.sym} -20 1560 0 1 {name=l62 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 1590 0 0 {name=l63 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l64 sig_type=std_logic lab=avss}
-T {2.02 I_u = 13.14 I_u / 6.5,
-the summer sinks 6.57 I_u per side} 50 1600 0 0 0.25 0.25 {}
+T {2.02 I_u = 18.6 I_u / 9.2,
+the summer sinks 9.32 I_u per side} 50 1600 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1560 0 0 {name=MRC
 L=0.5
 W=40.44

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by readers who had only the requirements and the plan.
 They worked concrete cases by hand and with small behavioural loop models. A second reading of the plan
 added four cases (R1 to R4 below). The first transistor-level cut was then read as netlists and run again,
-and the changed plan (loop delay, drawn core, offset and CI time) was read once more, which added R5 to R17. R18 to R20 came from the behavioural model's runs, not from a reading, and a review of the coefficient change and the model bench, by a reader who had no part in them, added R21 to R25. A review of the comparator mend and the bench speed-ups, by a reader who had no part in them, added R26 to R28. R29 to R43 are the cases of the review of the model, the logic and the drawn core, entered here as the work that covers each of them lands (R32, R38 and R40 so far). A review of the opamp1 noise share, by a reader who had no part in it, added R44 to R46. Every fix is now part of the plan. The last column names the run that
+and the changed plan (loop delay, drawn core, offset and CI time) was read once more, which added R5 to R17. R18 to R20 came from the behavioural model's runs, not from a reading, and a review of the coefficient change and the model bench, by a reader who had no part in them, added R21 to R25. A review of the comparator mend and the bench speed-ups, by a reader who had no part in them, added R26 to R28. R29 to R43 are the cases of the review of the model, the logic and the drawn core, entered here as the work that covers each of them lands (R29, R32, R38 and R40 so far). A review of the opamp1 noise share, by a reader who had no part in it, added R44 to R46. Every fix is now part of the plan. The last column names the run that
 covers the case, or the part that will carry it while that part is not built; such parts stand in
 ``signoff/pending``.
 
@@ -281,22 +281,28 @@ covers the case, or the part that will carry it while that part is not built; su
        samples from kick-cancelling MIMs of 1.75 um, and the model's SNDR at four corners from runs
        without integrator2's DC path in the model's replica.
      - minor
-     - The figures are taken from the CI run of the committed design, and the spread from
-       ``make offset-spread`` on that run.
+     - The figures are taken from the CI run of the committed design. The spread over offset samples is
+       now row ``sndr_mismatch`` (R29).
      - The CI run named in the README.
    * - R27
      - ``tests/test_offset_spread.py`` read the offset logs but never exercised the swap itself, so a
        copy with the wrong sign and scale passed.
      - minor
-     - A test with a stubbed tone measurement checks threshold = own + (sample - own) / node scale with
+     - A test with a stubbed tone measurement checked threshold = own + (sample - own) / node scale with
        unequal offsets of both signs, and the printed summary.
-     - The test fails on that copy.
+     - None now: the spread run and its test gave way to row ``sndr_mismatch`` (R29), whose samples the
+       model bench simulates itself.
    * - R28
      - ``signoff/pending`` said that the wider latch tail draws more comparator current, while the figure
        fell from 60.9 to 60.07 uA.
      - minor
      - The entry states the figure against the plan's 60 uA without a cause.
      - ``thresholds`` at tt.
+   * - R29
+     - The sndr row judged one mismatch sample. Ten samples read 61.6 dB at ss_hot.
+     - serious
+     - Row ``sndr_mismatch``, every sample. Larger node scale, trim centred, set re-solved, preamp gain doubled.
+     - ``sndr_mismatch``, ``make sndr-spread``.
    * - R32
      - The transistor loop's SNDR had never been measured. In 2048-period records with a -6 dBFS tone
        near 47 kHz and no mismatch, the transistors read 3.3 to 7.0 dB below the model with its thermal

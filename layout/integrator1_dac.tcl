@@ -201,7 +201,7 @@ for {set c 0} {$c < 8} {incr c} {
     set ux [expr {$c1_x + $c * $c1_pitch}]
     set cx [expr {$ux - 0.73}]
     for {set r 0} {$r < 7} {incr r} {
-        place c1_${c}_$r cap_mim_m3_1 $ux {$c1_y + $r * $c1_row} w 6.02 l 6.02
+        place c1_${c}_$r cap_mim_m3_1 $ux {$c1_y + $r * $c1_row} w 5.83 l 5.83
     }
     rect m3 {$ux - 3.94} {$c1_y - 3.21} {$ux + 3.94} {$c1_top + 3.21}
 
@@ -217,7 +217,7 @@ for {set c 0} {$c < 8} {incr c} {
     for {set r 0} {$r < 6} {incr r} {
         if {[lindex $groups $r] == [lindex $groups [expr {$r + 1}]]} {
             set y [expr {$c1_y + $r * $c1_row}]
-            rect m4 {$cx - 1.3} {$y + 2.8} {$cx + 1.3} {$y + $c1_row - 2.8}
+            rect m4 {$cx - 1.3} {$y + 2.6} {$cx + 1.3} {$y + $c1_row - 2.6}
         }
     }
 }

@@ -11,8 +11,11 @@ from .blocks import IDEAL_C1, IDEAL_C2, IDEAL_K0, Summer, from_flat, ideal, read
 from .spectrum import BAND_HZ
 
 NOMINAL_PEAK = 1.45
+PEAK_LIMIT_DB = 3.5
+PEAK_MARGIN_DB = 0.15
 ELD_T = 0.1
 ELD_ALLOWANCE_DB = 1.0
+PENALTY = 100.0  # dB of cost for each dB of peak over its ceiling
 FIT_SAMPLES = 24
 GRID = 1024
 BAND_POINTS = 64
@@ -96,6 +99,7 @@ class Solution:
     peaks_db: list
     eld_peaks_db: list
     start: Coefficients
+    in_band_db: list
 
 
 def initial(corners, nominal_peak, w1t, w2t, built):
@@ -113,8 +117,8 @@ def initial(corners, nominal_peak, w1t, w2t, built):
     return Coefficients(float(k0), float(a1 * w1t), float(a2 * w1t * w2t))
 
 
-def solve(corners, nominal_peak=NOMINAL_PEAK, eld_t=ELD_T, w1t=1.0, w2t=1.0, built=None):
-    """The set that minimises the worst corner's realised NTF peak, the late-DAC case in view."""
+def solve(corners, nominal_peak=NOMINAL_PEAK, eld_t=ELD_T, w1t=1.0, w2t=1.0, built=None, margin_db=PEAK_MARGIN_DB):
+    """The set with the most in-band suppression at its worst corner, every realised peak within the margin."""
     if not corners:
         raise ValueError("no corners to solve for")
     built = built or Coefficients(IDEAL_K0, IDEAL_C1, IDEAL_C2)
@@ -123,34 +127,38 @@ def solve(corners, nominal_peak=NOMINAL_PEAK, eld_t=ELD_T, w1t=1.0, w2t=1.0, bui
     late = [blocks.later(eld_t) for blocks in corners]
     on_grid = [Corner(blocks, omega, built) for blocks in corners + late]
     in_band = [Corner(blocks, band, built) for blocks in corners]
+    ceiling = PEAK_LIMIT_DB - margin_db
 
     def noise_db(weights):
         return max(10 * np.log10(np.mean(np.abs(corner.ntf(weights)) ** 2)) for corner in in_band)
 
-    start = initial(corners, nominal_peak, w1t, w2t, built)
-    reference = noise_db(_weights(dataclasses.astuple(start), w1t, w2t))
+    def excess_db(weights):
+        peaks = [20 * np.log10(np.max(np.abs(corner.ntf(weights)))) for corner in on_grid]
+        count = len(corners)
+        return max(max(peaks[:count]) - ceiling, max(peaks[count:]) - ceiling - ELD_ALLOWANCE_DB)
 
     # The late-DAC case is allowed 1 dB more peak because its own row bounds the SNDR loss and
-    # not the peak. The in-band noise may not rise above the starting set's at any corner, so
-    # the peak cannot be lowered by shaping less.
+    # not the peak.
     def cost(coefficients):
         if min(coefficients) <= 0:
             return UNUSABLE
         weights = _weights(coefficients, w1t, w2t)
-        peaks = [20 * np.log10(np.max(np.abs(corner.ntf(weights)))) for corner in on_grid]
-        count = len(corners)
-        worst = max(max(peaks[:count]), max(peaks[count:]) - ELD_ALLOWANCE_DB)
-        if not np.isfinite(worst) or not all(corner.stable(weights) for corner in on_grid):
+        excess = excess_db(weights)
+        if not np.isfinite(excess) or not all(corner.stable(weights) for corner in on_grid):
             return UNUSABLE
-        return worst + 10 * max(0.0, noise_db(weights) - reference)
+        return noise_db(weights) + PENALTY * max(0.0, excess)
 
+    start = initial(corners, nominal_peak, w1t, w2t, built)
     found = scipy.optimize.minimize(
         cost, dataclasses.astuple(start), method="Nelder-Mead",
         options={"xatol": 1e-6, "fatol": 1e-6, "maxiter": 4000},
     )
+    best = Coefficients(*(float(value) for value in found.x))
+    weights = _weights(dataclasses.astuple(best), w1t, w2t)
     if found.fun >= UNUSABLE:
         raise ValueError("no coefficient set keeps every corner stable")
-    best = Coefficients(*(float(value) for value in found.x))
+    if excess_db(weights) > 1e-3:
+        raise ValueError(f"no coefficient set keeps every realised peak within {ceiling:.2f} dB")
     gains = summer_gains(best, w1t, w2t)
     return Solution(
         coefficients=best,
@@ -158,6 +166,7 @@ def solve(corners, nominal_peak=NOMINAL_PEAK, eld_t=ELD_T, w1t=1.0, w2t=1.0, bui
         peaks_db=[ntf.ntf_peak_db(blocks, corner_gains(blocks, gains, built)) for blocks in corners],
         eld_peaks_db=[ntf.ntf_peak_db(blocks, corner_gains(blocks, gains, built)) for blocks in late],
         start=start,
+        in_band_db=[10 * np.log10(np.mean(np.abs(corner.ntf(weights)) ** 2)) for corner in in_band],
     )
 
 
@@ -168,20 +177,22 @@ def report(names, solution, w1t, w2t):
     lines += [f"{name} = {value:.5f}" for name, value in zip(("b", "a1", "a2"), solution.gains[:3])]
     lines += [f"w1t = {w1t:g}", f"w2t = {w2t:g}", ""]
     width = max(len("corner"), *(len(name) for name in names))
-    lines.append(f"{'corner':<{width}}  ntf_peak_db  eld_ntf_peak_db")
-    for name, peak, late in zip(names, solution.peaks_db, solution.eld_peaks_db):
-        lines.append(f"{name:<{width}}  {peak:11.3f}  {late:15.3f}")
+    lines.append(f"{'corner':<{width}}  ntf_peak_db  eld_ntf_peak_db  in_band_ntf_db")
+    for name, peak, late, noise in zip(names, solution.peaks_db, solution.eld_peaks_db, solution.in_band_db):
+        lines.append(f"{name:<{width}}  {peak:11.3f}  {late:15.3f}  {noise:14.2f}")
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m model.solve",
-        description="Loop coefficients that minimise the worst corner's realised NTF peak.",
+        description="Loop coefficients with the most in-band suppression at the worst corner, every realised "
+                    "NTF peak a margin under 3.5 dB.",
     )
     parser.add_argument("corners", nargs="*", type=Path,
                         help="block figures of one corner per file, 'name = value' lines; the ideal set if none")
     parser.add_argument("--nominal-peak", type=float, default=NOMINAL_PEAK, help="NTF peak gain of the starting set")
+    parser.add_argument("--margin", type=float, default=PEAK_MARGIN_DB, help="margin under the 3.5 dB peak, in dB")
     parser.add_argument("--eld", type=float, default=ELD_T, help="extra DAC delay of the late case, in periods")
     parser.add_argument("--w1t", type=float, default=1.0, help="design unity-gain frequency of integrator 1 times T")
     parser.add_argument("--w2t", type=float, default=1.0, help="design unity-gain frequency of integrator 2 times T")
@@ -194,7 +205,7 @@ def main(argv=None):
         corners = [from_flat(read_flat(path)) for path in args.corners]
     else:
         names, corners = ["ideal"], [ideal()]
-    solution = solve(corners, args.nominal_peak, args.eld, args.w1t, args.w2t, Coefficients(*args.built))
+    solution = solve(corners, args.nominal_peak, args.eld, args.w1t, args.w2t, Coefficients(*args.built), args.margin)
     print(report(names, solution, args.w1t, args.w2t))
     return 0
 

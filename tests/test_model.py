@@ -363,20 +363,54 @@ def test_loop_pointer_follows_its_codes():
 
 # COEFFICIENT SOLVER
 
-def test_solver_lowers_the_worst_peak_and_keeps_b():
+def in_band_db(blocks, coefficients, built):
+    band = np.linspace(1e-3, np.pi * spectrum.BAND_HZ / (FS / 2), solve.BAND_POINTS)
+    gains = solve.corner_gains(blocks, solve.summer_gains(coefficients), built)
+    return float(10 * np.log10(np.mean(np.abs(ntf.ntf(blocks, band, gains)) ** 2)))
+
+
+def test_solver_meets_the_peak_ceiling_and_suppresses_more_than_its_start():
     corners = [with_opamp_pole(as_built(0.56, 0.56), hz) for hz in (90e6, 60e6)]
-    solution = solve.solve(corners)
     built = solve.Coefficients(blocks_module.IDEAL_K0, blocks_module.IDEAL_C1, blocks_module.IDEAL_C2)
-    start = [solve.corner_gains(blocks, solve.summer_gains(solution.start), built) for blocks in corners]
-    assert max(solution.peaks_db) < max(ntf.ntf_peak_db(blocks, gains) for blocks, gains in zip(corners, start)) - 0.1
-    assert max(solution.peaks_db) < 3.5
-    assert all(late > peak for late, peak in zip(solution.eld_peaks_db, solution.peaks_db))
+    solution = solve.solve(corners)
+    ceiling = solve.PEAK_LIMIT_DB - solve.PEAK_MARGIN_DB
+    # the peak is what stops the suppression, so the worst corner sits at the ceiling
+    assert max(solution.peaks_db) == pytest.approx(ceiling, abs=0.02)
+    # no nearby set suppresses more in band without passing the ceiling
+    for index in range(3):
+        for step in (-0.01, 0.01):
+            values = list(dataclasses.astuple(solution.coefficients))
+            values[index] *= 1 + step
+            nearby = solve.Coefficients(*values)
+            gains = solve.summer_gains(nearby)
+            peak = max(ntf.ntf_peak_db(blocks, solve.corner_gains(blocks, gains, built)) for blocks in corners)
+            noise = max(in_band_db(blocks, nearby, built) for blocks in corners)
+            assert peak > ceiling - 0.005 or noise > max(solution.in_band_db) - 0.01
+    assert solution.in_band_db[0] == pytest.approx(in_band_db(corners[0], solution.coefficients, built), abs=1e-9)
     updated = solve.with_coefficients(corners[0], solution.coefficients)
     # the corner's k0 is 0.4 where the built set has 0.35667, and keeps that ratio
     assert updated.summer.k0 == pytest.approx(solution.coefficients.k0 * 0.4 / blocks_module.IDEAL_K0)
     assert updated.summer.b == pytest.approx(1 + updated.summer.k0)
     assert updated.summer.poles == corners[0].summer.poles
     assert ntf.ntf_peak_db(updated) == pytest.approx(solution.peaks_db[0], abs=1e-9)
+
+
+def test_solver_takes_the_corners_in_either_order():
+    corners = [with_opamp_pole(as_built(0.56, 0.56), hz) for hz in (90e6, 60e6)]
+    forward = solve.solve(corners)
+    backward = solve.solve(corners[::-1])
+    assert dataclasses.astuple(forward.coefficients) == pytest.approx(dataclasses.astuple(backward.coefficients), rel=1e-3)
+
+
+def test_solver_margin_lowers_every_peak():
+    corners = [with_opamp_pole(as_built(0.56, 0.56), 60e6)]
+    solution = solve.solve(corners, margin_db=0.5)
+    assert max(solution.peaks_db) == pytest.approx(3.0, abs=0.02)
+
+
+def test_solver_fails_where_no_set_meets_the_ceiling():
+    with pytest.raises(ValueError):
+        solve.solve([with_opamp_pole(as_built(0.56, 0.56), 60e6)], margin_db=3.4)
 
 
 def test_solver_command_prints_the_set_and_each_corner():

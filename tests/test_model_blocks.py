@@ -203,8 +203,9 @@ def test_integrator_fit_recovers_known_roots():
     assert error < 1e-3
 
 
-@pytest.mark.parametrize("leak_hz, integrates", [(100e3, True), (140e3, True), (200e3, False), (300e3, False)])
-def test_integrator_fit_needs_the_leak_below_the_band(leak_hz, integrates):
+@pytest.mark.parametrize("leak_share, integrates", [(0.67, True), (0.93, True), (1.33, False), (2.0, False)])
+def test_integrator_fit_needs_the_leak_below_the_band(leak_share, integrates):
+    leak_hz = leak_share * FIT_BAND[0]
     measured = integrator(INPUT_GRID, 5e6, leak_hz)
     if integrates:
         _, poles, _, _ = model_blocks.fit_integrator(INPUT_GRID, measured)
@@ -411,6 +412,33 @@ def test_mismatch_header_adds_a_seed_line_of_its_own(tmp_path):
     header.write_text(".temp 27\n.param MC_MM_SWITCH=0")
     lines = Path(model_blocks.mismatch_header(header, tmp_path, 7)).read_text().splitlines()
     assert lines == [".temp 27", ".param MC_MM_SWITCH=1", ".option seed=7"]
+
+
+def test_mismatch_header_takes_a_sample_header_with_the_sample_seed(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1").replace("seed=1", "seed=3"))
+    lines = Path(model_blocks.mismatch_header(header, tmp_path, 3)).read_text().splitlines()
+    assert ".param MC_MM_SWITCH=1" in lines
+    assert ".option seed=3 reltol=1e-4" in lines
+
+
+def test_nominal_header_switches_mismatch_off(tmp_path):
+    header = tmp_path / "header.spice"
+    sampled = HEADER.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1").replace("seed=1", "seed=4")
+    header.write_text(sampled)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    written = Path(model_blocks.nominal_header(header, folder))
+    assert written.parent == folder
+    assert written.read_text() == sampled.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0")
+    assert header.read_text() == sampled
+
+
+def test_nominal_header_needs_the_switch(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_PR_SWITCH=0\n.option seed=4\n")
+    with pytest.raises(ValueError):
+        model_blocks.nominal_header(header, tmp_path)
 
 
 # COLUMN FILES
