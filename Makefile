@@ -84,8 +84,8 @@ dwa-short-delay: all
 	  signoff sim signoff/ctdsm.toml dc_code --corner ff_cold --at vin_dc=0.4 --at dwa_delay=0.689e-9 \
 		--out build/dwa_short_delay 2>&1; } | tee doc/runs/dwa_short_delay.log
 
-# The sndr_mismatch row over 30 fixed-seed mismatch samples at every corner, where CI holds 6.
-# About 40 minutes on 8 cores of the faster machine.
+# The sndr_mismatch row over 30 fixed-seed mismatch samples at every corner, where CI holds 20, with
+# each comparator's offset in every sample. About 40 minutes on 8 cores.
 sndr-spread: all
 	@mkdir -p doc/runs
 	{ echo "# Written by make sndr-spread on $$(date -u +%F)"; \

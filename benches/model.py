@@ -34,7 +34,9 @@ def main(environ=os.environ):
             sample = model_blocks.mismatch_header(header, folder, MISMATCH_SEED)
         values = dc_code.parameters(environ)
 
-        raw, block_cpu = model_blocks.simulate(folder, header, netlist, values, sample)
+        # The runs of one signoff invocation share the nominal runs of each corner (one per key).
+        raw, block_cpu = model_blocks.simulate(folder, header, netlist, values, sample,
+                                               store=folder.parent / "nominal_blocks")
         flat, side = model_blocks.figures(raw, mismatch=True)
         blocks = model_blocks_set.from_flat(flat)
         (folder / "blocks.txt").write_text(model_blocks_set.write_flat(blocks))

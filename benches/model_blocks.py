@@ -1,6 +1,10 @@
 """Block simulations of one corner, reduced to the model's block figures."""
 
+import fcntl
+import hashlib
+import json
 import re
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -24,36 +28,85 @@ POLE_BAND = (1e6, 300e6)  # summing node and preamplifier fits, Hz
 SWITCH = re.compile(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*[01]\s*$")
 
 
-def _switched(header, folder, name, on):
+def _switched(header, on):
     text = Path(header).read_text()
     if not SWITCH.search(text):
         raise ValueError(f"{header}: no MC_MM_SWITCH line to set")
-    return SWITCH.sub(f".param MC_MM_SWITCH={int(on)}", text), Path(folder) / name
+    return SWITCH.sub(f".param MC_MM_SWITCH={int(on)}", text)
 
 
 def mismatch_header(header, folder, seed):
     """A copy of signoff's header with the kit's mismatch switched on and a fixed seed."""
-    text, path = _switched(header, folder, "mismatch_header.spice", True)
-    text = re.sub(r"(?im)^(\.option\s.*?)\bseed\s*=\s*\d+", rf"\1seed={seed}", text)
+    text = re.sub(r"(?im)^(\.option\s.*?)\bseed\s*=\s*\d+", rf"\1seed={seed}", _switched(header, True))
     if f"seed={seed}" not in text:
         text = text.rstrip("\n") + f"\n.option seed={seed}\n"
+    path = Path(folder) / "mismatch_header.spice"
     path.write_text(text)
     return str(path)
 
 
 def nominal_header(header, folder):
     """A copy of signoff's header with the kit's mismatch switched off, for a mismatch sample's nominal runs."""
-    text, path = _switched(header, folder, "nominal_header.spice", False)
-    path.write_text(text)
+    path = Path(folder) / "nominal_header.spice"
+    path.write_text(_switched(header, False))
     return str(path)
 
 
-def simulate(folder, header, netlist, values, sample_header=None):
+# The nominal runs: their decks, the files that they leave, and the figures that are kept of them.
+NOMINAL_DECKS = ("model_filter", "model_timing", "model_transitions")
+NOMINAL_FILES = ("model_input.dat", "model_dac.dat", "model_noise.dat", "model_noise_parts.txt",
+                 "model_timing.dat")
+NOMINAL_FIGURES = {"model_filter": ("trim_code", "ugf_error_pct"),
+                   "model_transitions": ("main_transition_error",)}
+
+
+def nominal_key(header, netlist, values):
+    """What the nominal runs depend on: the header without its comments and seed, the cells, the
+    decks and the parameters. With the kit's mismatch switched off the seed draws nothing."""
+    lines = [line for line in Path(header).read_text().splitlines() if not line.lstrip().startswith("*")]
+    text = re.sub(r"(?i)\bseed\s*=\s*\d+", "", "\n".join(lines))
+    digest = hashlib.sha256()
+    for part in (text, Path(netlist).read_text(), json.dumps(values, sort_keys=True),
+                 *((BENCHES / f"{deck}.sp").read_text() for deck in NOMINAL_DECKS)):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:24]
+
+
+def _nominal_runs(folder, run, store, key):
+    """The nominal runs, or their record in store from a run of the same key; returns their figures.
+
+    One process at a time holds the key's lock, so the first of a corner's samples simulates and
+    the others read its record and copy its files."""
+    if store is None:
+        return {deck: run(f"{deck}.sp", deck) for deck in NOMINAL_DECKS}, False
+    record = Path(store) / key
+    record.parent.mkdir(parents=True, exist_ok=True)
+    with open(record.parent / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        kept = record / "figures.json"
+        if kept.exists():
+            for name in NOMINAL_FILES:
+                shutil.copy(record / name, folder / name)
+            return json.loads(kept.read_text()), True
+        found = {deck: run(f"{deck}.sp", deck) for deck in NOMINAL_DECKS}
+        record.mkdir(exist_ok=True)
+        for name in NOMINAL_FILES:
+            shutil.copy(folder / name, record / name)
+        kept.write_text(json.dumps({deck: {name: dc_code.need(found[deck], name, deck)
+                                           for name in NOMINAL_FIGURES.get(deck, ())}
+                                    for deck in NOMINAL_DECKS}))
+        return found, False
+
+
+def simulate(folder, header, netlist, values, sample_header=None, store=None):
     """Every block run of the corner; returns the raw results and the CPU seconds they took.
 
     With a mismatch header, the DAC units and the comparators carry one mismatch sample. The
     integrators and the timing run stay nominal: the kit's mismatch at the slow corners can void a run
     (a BSIM parameter check fails), and the replica's open loops would carry the op-amps' offsets.
+    With a store folder, the nominal runs are simulated once for every run of the same key
+    (nominal_key) and read from the store by the others; raw["nominal_reused"] says which.
     """
     folder = Path(folder)
     cpu = 0.0
@@ -68,7 +121,9 @@ def simulate(folder, header, netlist, values, sample_header=None):
         raw[f"{name}_cpu_s"] = seconds
         return found
 
-    filter_figures = run("model_filter.sp", "model_filter")
+    nominal, reused = _nominal_runs(folder, run, store, nominal_key(header, netlist, values))
+    raw["nominal_reused"] = int(reused)
+    filter_figures = nominal["model_filter"]
     raw["trim_code"] = dc_code.need(filter_figures, "trim_code", "model_filter")
     raw["ugf_error_pct"] = dc_code.need(filter_figures, "ugf_error_pct", "model_filter")
     raw["input"] = read_columns(folder / "model_input.dat", 7)
@@ -83,17 +138,16 @@ def simulate(folder, header, netlist, values, sample_header=None):
     raw["main_unit_ua"] = [dc_code.need(summer, f"main_unit_ua_{k}", "model_summer") for k in range(UNITS)]
     raw["summer"] = [read_columns(folder / f"summer_{source}", 5) for source in range(1, 5)]
 
-    run("model_timing.sp", "model_timing")
     raw["timing"] = read_columns(folder / "model_timing.dat", 5)
 
-    transitions = run("model_transitions.sp", "model_transitions")
+    transitions = nominal["model_transitions"]
     raw["main_transition_error"] = dc_code.need(transitions, "main_transition_error", "model_transitions")
 
     if sample_header is not None:
         comparators = run("comparator_offset.sp", "comparator_offset", sample=True)
-        raw["comparator_mv"] = [dc_code.need(comparators, f"threshold_mv_{k}", "comparator_offset")
-                                + dc_code.need(comparators, f"offset_mv_{k}", "comparator_offset")
-                                for k in range(UNITS)]
+        raw["offset_mv"] = [dc_code.need(comparators, f"offset_mv_{k}", "comparator_offset") for k in range(UNITS)]
+        raw["comparator_mv"] = [dc_code.need(comparators, f"threshold_mv_{k}", "comparator_offset") + offset
+                                for k, offset in enumerate(raw["offset_mv"])]
     return raw, cpu
 
 
@@ -353,6 +407,9 @@ def figures(raw, mismatch):
     flat = {"fs": 1 / PERIOD, "full_scale_v": FULL_SCALE, "jitter_rms_s": JITTER_RMS, "summing_noise_psd": 0.0}
     side = {"trim_code": raw["trim_code"], "ugf_error_pct": raw["ugf_error_pct"]}
     side.update({name: value for name, value in raw.items() if name.endswith("_cpu_s")})
+    side["nominal_reused"] = raw.get("nominal_reused", 0)
+    # each comparator's offset in the mismatch sample, so that a run of samples prints their spread
+    side.update({f"offset_mv_{k}": value for k, value in enumerate(raw.get("offset_mv", []))})
 
     # integrators
     frequency = raw["input"][:, 0]

@@ -759,3 +759,46 @@ def test_transition_error_reaches_the_model():
     blocks, flat, side = reduce(synthetic_raw())
     assert blocks.main_transition_error == pytest.approx(5e-5)
     assert side["main_transition_error"] == pytest.approx(5e-5)
+
+
+# NOMINAL RUNS SHARED BY A CORNER'S SAMPLES
+
+def test_nominal_key_ignores_the_sample_seed_and_comments_but_not_the_switch(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt a x\n.ends\n")
+    keys = []
+    for text in ("* tt\n" + HEADER, "* tt sample 4\n" + HEADER.replace("seed=1", "seed=4"),
+                 HEADER.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"), HEADER.replace(".temp 27", ".temp 125")):
+        header = tmp_path / f"header{len(keys)}.spice"
+        header.write_text(text)
+        keys.append(model_blocks.nominal_key(header, netlist, {"vdd": 1.8}))
+    assert keys[0] == keys[1]
+    assert len({keys[0], keys[2], keys[3]}) == 3
+    assert model_blocks.nominal_key(tmp_path / "header0.spice", netlist, {"vdd": 1.62}) != keys[0]
+
+
+def test_nominal_runs_are_simulated_once_a_key_and_their_files_copied(tmp_path):
+    calls = []
+
+    def fake_run(folder):
+        def run(deck, name):
+            calls.append(name)
+            for file in model_blocks.NOMINAL_FILES:
+                (folder / file).write_text(f"{file} of the first run\n")
+            return {"trim_code": 3.0, "ugf_error_pct": 0.5, "main_transition_error": 2e-5, "other": 1.0}
+        return run
+
+    store = tmp_path / "store"
+    first, second = tmp_path / "one", tmp_path / "two"
+    first.mkdir()
+    second.mkdir()
+    found, reused = model_blocks._nominal_runs(first, fake_run(first), store, "k")
+    assert not reused and calls == list(model_blocks.NOMINAL_DECKS)
+    found, reused = model_blocks._nominal_runs(second, fake_run(second), store, "k")
+    assert reused and len(calls) == 3
+    assert found["model_filter"] == {"trim_code": 3.0, "ugf_error_pct": 0.5}
+    assert found["model_transitions"] == {"main_transition_error": 2e-5}
+    for file in model_blocks.NOMINAL_FILES:
+        assert (second / file).read_text() == f"{file} of the first run\n"
+    model_blocks._nominal_runs(second, fake_run(second), None, "k")
+    assert len(calls) == 6
