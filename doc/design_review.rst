@@ -301,7 +301,8 @@ covers the case, or the part that will carry it while that part is not built; su
    * - R29
      - The sndr row judged one mismatch sample. Ten samples read 61.6 dB at ss_hot.
      - serious
-     - Row ``sndr_mismatch``, every sample. Larger node scale, trim centred, set re-solved, preamp gain doubled.
+     - Row ``sndr_mismatch``, 20 samples. Node scale, trim, set, preamp gain. Thirty samples still miss
+       (62.64 dB, ss_cold): open.
      - ``sndr_mismatch``, ``make sndr-spread``.
    * - R32
      - The transistor loop's SNDR had never been measured. In 2048-period records with a -6 dBFS tone

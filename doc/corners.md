@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners pair the slow process with low supply and high resistor and capacitor values, and the fast process with high supply and low values. We ran each block's shortest bench once, outside CI, at eight corners that cross those pairings. The configuration is `signoff/crossed/corners.toml`, which adds these corners to `signoff/ctdsm.toml`, so every project and specification row is judged there too. The core integrator1_dac is the extracted netlist in every bench that holds it. Mismatch benches (dac_match, offset, comparator_offset) were not run here, because the specification samples mismatch at tt. `make crossed` runs every bench below at the eight corners; this release's records were made in parts, with the command at the head of each log in `doc/runs/`.
+The locked corners pair the slow process with low supply and high resistor and capacitor values, and the fast process with high supply and low values. We ran each block's shortest bench once, outside CI, at eight corners that cross those pairings. The configuration is `signoff/crossed/corners.toml`, which adds these corners to `signoff/ctdsm.toml`, so every project and specification row is judged there too. The core integrator1_dac is the extracted netlist in every bench that holds it. Mismatch benches (dac_match, offset, comparator_offset) were not run here, because the specification samples mismatch at tt. `make crossed` runs every bench below at the eight corners; this release's records were made in parts, with the command at the head of each log in `doc/runs/`. These records were made before the summer, trim and comparator changes of 2026-12-22 (the summing-node scale, C_nom and the preamp), and were not run again since.
 
 | Corner | Process | avdd, dvdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|

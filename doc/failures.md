@@ -76,9 +76,15 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **H2 from the main DAC units' transitions.** On the extracted core a unit put about 0.07 fC more into the p side at each transition, whichever its direction (5.6e-5 to 7.1e-5 of the full-scale charge per period at ff_hot, ss_hot and tt; against 0.6e-5 on the schematic core at ff_hot), where a unit whose transitions mirror each other puts in none. db's route to the n switch ran past the unit's tail node (0.094 fF to it, against less than 0.04 fF for d). The likely path: each edge of db pushes charge into the tail, which the switch that is on afterwards settles from its own virtual ground, the p side at a rising transition and the n side, the other way, at a falling one. With DWA the number of units that change at an edge follows the signal, so the charge, which the loop passes on unshaped, made H2: the model on the ff_hot block figures with 4.7e-5 of it gives H2 at -77 dBc against -93 dBc without (hand run). On the schematic core 3 fF more on db moved the charge by -0.09 fC and 3 fF more on d by +0.09 fC (hand runs of the transition bench). d's route now runs on past the n switch as db's does (0.074 fF to the tail), and the charge fell to 3.8e-5 to 4.0e-5 at the same corners. The model bench measures it at every corner (model_transitions) and the model adds it at each unit transition, so that the model's H2 follows the transistors' (`make tone`: -77.9, -77.3 and -78.4 dBc against -78.7, -73.8 and -76.6 dBc at tt, ss_hot and ff_hot).
 
 ## SNDR over mismatch
-- **The sndr row held on one mismatch sample and missed on others.** With 10 fixed-seed samples of the comparators and the main DAC units at every corner (row sndr_mismatch run with 10 samples, hand run of `signoff sim` on 2026-12-22), the first design read 63.5 dB at tt, 63.5 at ss_cold, 61.6 at ss_hot (5 of 10 below 64 dB), 63.8 at ff_cold and 61.9 at ff_hot. ss_hot sat on trim code 0 with integrator1 4.9 % slow, and the comparator offsets (6.6 mV rms over all seven comparators at tt, against a 73 mV threshold spacing at the summing node) put the tone's harmonics in the band, where the NTF's in-band suppression did not hold them down. Three changes, each recorded in a run of the row, bring it to 64.43 dB at worst:
-  1. The summer lost its 15.3 kOhm shunt, and Ru, R1s and R2s now take the node's whole conductance (2.245 kOhm a side, so the node pole stays near 0.9 ns at ss_hot). The node scale, and with it the LSB against the comparator offset, rose by 1.42, with the direct DAC units, the CM sinks and the ladder spacing scaled to match. C_nom fell to 0.94 of its value (MIM units of 5.83 um), which puts ss_hot on code 0 with +0.3 % residue where it sat 4.9 % slow. The coefficients were solved again for the most in-band suppression at the worst corner with every realised peak 0.15 dB under 3.5 dB. The row then read 63.2 dB at ss_cold and 64.0 to 65.3 dB elsewhere, and two ff_hot samples had no comparator offset (next entry).
-  2. The comparator preamp runs its tails at twice the current into 8.6 kOhm loads, with a bleed of 2.5 I_u on each output so that the output CM stays near 0.31 V. Its gain rises from about 1.7 to 2.4 (twice the input pairs' gm on 0.70 of the load), which divides the latch's share of the offset, and the offset fell to 5.2 mV rms at tt over 10 samples (comparator_offset, hand run). Each comparator draws about 110 uA at tt where it drew 60 uA. The coefficients were solved again for the changed preamp and summing-node poles, and the row reads 64.43 dB at worst (ss_cold, sample 2) and 65.1 dB or more at the other corners.
+- **The sndr row held on one mismatch sample and missed on others.** With 10 fixed-seed samples of the comparators and the main DAC units at every corner (row sndr_mismatch run with 10 samples, hand run of `signoff sim` on 2026-12-22), the first design read 63.5 dB at tt, 63.5 at ss_cold, 61.6 at ss_hot (5 of 10 below 64 dB), 63.8 at ff_cold and 61.9 at ff_hot. ss_hot sat on trim code 0 with integrator1 4.9 % slow, and the comparator offsets (6.6 mV rms over all seven comparators at tt, against a 73 mV threshold spacing at the summing node) put the tone's harmonics in the band, where the NTF's in-band suppression did not hold them down. Three changes, each recorded in a run of the row, brought it to 64.43 dB at worst over 10 samples, but not over 30 (next entry):
+  1. The summer lost its 15.3 kOhm shunt, and Ru, R1s and R2s now take the node's whole conductance (2.245 kOhm a side, so the node pole stays near 0.9 ns at ss_hot). The node scale, and with it the LSB against the comparator offset, rose by 1.42, with the direct DAC units, the CM sinks and the ladder spacing scaled to match. C_nom fell to 0.94 of its value (MIM units of 5.83 um), which puts ss_hot on code 0 with +0.3 % residue where it sat 4.9 % slow. The coefficients were solved again for the most in-band suppression at the worst corner with every realised peak 0.15 dB under 3.5 dB. The row then read 63.2 dB at ss_cold and 64.0 to 65.3 dB elsewhere, and two ff_hot samples had no comparator offset (the entry on offsets that the bench could not measure).
+  2. The comparator preamp runs its tails at twice the current into 8.6 kOhm loads, with a bleed of 2.5 I_u on each output so that the output CM stays near 0.31 V. Its gain rises from about 1.7 to 2.4 (twice the input pairs' gm on 0.70 of the load), which divides the latch's share of the offset, and the offset fell to 5.2 mV rms at tt over 10 samples (comparator_offset, hand run). Each comparator draws about 110 uA at tt where it drew 60 uA. The coefficients were solved again for the changed preamp and summing-node poles, and over 10 samples the row read 64.43 dB at worst (ss_cold, sample 2) and 65.1 dB or more at the other corners.
+- **Thirty samples still miss at tt, ss_cold and ss_hot.** Over 30 fixed-seed samples at every corner (`make sndr-spread` of 2026-12-23) the row reads 63.45 dB at tt (1 of 30 below 64 dB), 62.64 dB at ss_cold (3 of 30) and 63.53 dB at ss_hot (1 of 30); ff_cold (64.16) and ff_hot (64.79) hold. Seed 15 is the worst at every corner: its comparators sit up to 15 mV from their taps. Hand runs of 2026-12-23 on seeds 1 to 10 at tt, rms offset over the seven comparators:
+  - as built, 5.21 mV; with the latch's devices at 16 times their area, 4.57 mV; with the preamp's input pairs at 16 times theirs, 2.62 mV. The input pairs set most of it, the latch about 2.5 mV.
+  - In the model, ss_cold's sample 15 reads 63.35, 63.64, 64.24 and 64.40 dB with its offsets scaled by 0.8, 0.7, 0.6 and 0.5, and 65.91 dB with none. The row needs about half the offset: about four times the input pairs' area.
+  - Each comparator puts 25 fF on each summing node at ss_hot, half its input devices' gate capacitance, since the pair's source follows the gate by half. Input pairs of W 52 (twice the area) take the node pole from 0.92 to 1.26 ns at ss_hot against 1 ns, and pairs of L 1 to 1.43 ns.
+  - Third attempt, left out: the ladder-side devices alone at four times the area (W 52, L 1), which do not load the summing node (node pole 0.886 ns, direct delay 0.5634 T at ss_hot). At L 1 they carry half the current of the L 0.5 summing-node devices at the same gate voltage, so each pair splits 2 to 1 and its balance moves with the pair's own common mode, which differs by up to 0.31 V between the two pairs of an outer comparator: comparators 0 and 6 took mean offsets of -5.9 and +9.0 mV, the rms offset rose to 6.47 mV and the threshold error to 0.087 LSB at ss_cold (0.031 before). Ladder-side devices of W 26 and W 52 at L 2 split 8 to 1 and 4 to 1, cut the preamp's gain from 1.85 to 0.85 and 1.33 at ss_hot, and raised the offset (8.94 mV sigma over 30 seeds for W 26).
+  The row stays open in `signoff/pending` with its best figure.
 - **Comparator offsets that the bench could not measure at ff_hot.** In 2 of 10 samples one comparator decided differently at the same input on consecutive periods, within about 0.5 mV of its threshold, so the offset bench's check at 0.3 mV either side failed and the sample had no value. The latch's internal nodes kept about 20 uV of the previous decision through the reset, which the preamp's gain of 1.7 left at the input. With the preamp's gain of 2.4 every offset of 20 samples at tt and ff_hot was measured (hand runs).
 - **Integrator1's fit failed at ss_hot once R1s and R2s were lower** (worst log error 0.052 against 0.05). Below about 200 kHz the open-loop replica's x2, which integrates without the loop around it, drives x1 through the summer, and the lower resistors made that coupling 1.4 times stronger. The fit now starts at 200 kHz. On the same runs its leak pole moved by 1.4 % at ss_cold and 0.8 % at ff_cold.
 - **Summer CM sink out of saturation** (48.4 mV against the headroom row's 50 mV at ss_cold) with its cascode at a third of the sink's width, chosen to keep the cascode's drain off the summing node. At half the sink's width the margin is 62.5 mV and the node pole 0.88 ns at ss_hot.
