@@ -61,13 +61,14 @@ NOMINAL_FIGURES = {"model_filter": ("trim_code", "ugf_error_pct"),
 
 
 def nominal_key(header, netlist, values):
-    """What the nominal runs depend on: the header without its comments and seed, the cells, the
-    decks and the parameters. With the kit's mismatch switched off the seed draws nothing."""
+    """Which nominal runs a run of one signoff invocation shares: those of the same header (corner),
+    cells and parameters. The header's comments and seed are left out, since with the kit's mismatch
+    switched off the seed draws nothing. The decks are not part of the key: the store lives in the
+    invocation's own output folder, which signoff empties first, so the decks cannot change within it."""
     lines = [line for line in Path(header).read_text().splitlines() if not line.lstrip().startswith("*")]
     text = re.sub(r"(?i)\bseed\s*=\s*\d+", "", "\n".join(lines))
     digest = hashlib.sha256()
-    for part in (text, Path(netlist).read_text(), json.dumps(values, sort_keys=True),
-                 *((BENCHES / f"{deck}.sp").read_text() for deck in NOMINAL_DECKS)):
+    for part in (text, Path(netlist).read_text(), json.dumps(values, sort_keys=True)):
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()[:24]
