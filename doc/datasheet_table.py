@@ -15,6 +15,10 @@ import dc_code  # noqa: E402  (inlines a deck's includes as the benches do)
 BEGIN = "<!-- results table: written by doc/datasheet_table.py, do not edit by hand -->"
 END = "<!-- end of results table -->"
 CORE = re.compile(r"^\s*(x\S*|\+)\s.*\bintegrator1_dac\s*$", re.MULTILINE | re.IGNORECASE)
+# What a bench holds that its row's text does not say, written after the row's text.
+CONDITIONS = {
+    "startup": "bias lines loaded by the DAC units and the op-amp bias only",
+}
 
 
 def load_toml(path):
@@ -77,11 +81,17 @@ def limit(spec):
     return " and ".join(parts)
 
 
+def about(name, spec):
+    """The row's text, with what its bench holds where the text leaves it out."""
+    text = spec.get("about", "")
+    return f"{text}; {CONDITIONS[name]}" if name in CONDITIONS else text
+
+
 def table(values, specs, benches, run):
     lines = ["| Row | Limit | Min | Typ (tt) | Max | Unit | From | Run |", "|---|---|---|---|---|---|---|---|"]
     for name, spec in specs.items():
         if name not in values:
-            lines.append(f"| {name}: {spec.get('about', '')} | {limit(spec)} | | | | {spec.get('unit', '')} | "
+            lines.append(f"| {name}: {about(name, spec)} | {limit(spec)} | | | | {spec.get('unit', '')} | "
                          f"not measured in this run | {run} |")
             continue
         bench_name = spec["figure"].split(".")[0]
@@ -98,7 +108,7 @@ def table(values, specs, benches, run):
         elif any("sample" in where for where, _, _ in found):
             typ = f"{typ} ({found[0][0].split(', ', 1)[1]})"
         stretch = " (stretch)" if spec.get("stretch") else ""
-        lines.append(f"| {name}: {spec.get('about', '')}{stretch} | {limit(spec)} | {number(min(numbers))} | {typ} | "
+        lines.append(f"| {name}: {about(name, spec)}{stretch} | {limit(spec)} | {number(min(numbers))} | {typ} | "
                      f"{number(max(numbers))} | {found[0][2]} | {source(benches[bench_name])} | {run} |")
     return "\n".join(lines)
 

@@ -71,3 +71,11 @@ def test_markers_are_needed_once():
         datasheet_table.rewrite("no markers", "table")
     document = f"intro\n{datasheet_table.BEGIN}\nold\n{datasheet_table.END}\nrest"
     assert datasheet_table.rewrite(document, "new") == f"intro\n{datasheet_table.BEGIN}\nnew\n{datasheet_table.END}\nrest"
+
+
+def test_the_startup_row_names_the_load_of_its_bench(tmp_path):
+    specs, benches = datasheet_table.rows_and_benches(ROOT / "signoff" / "ctdsm.toml")
+    text = datasheet_table.table(datasheet_table.read_values(write(tmp_path, "startup,tt,0.94,us,schematic\n")),
+                                 specs, benches, "CI")
+    assert "bias lines loaded by the DAC units and the op-amp bias only" in row_of(text, "startup")
+    assert "bias lines loaded" not in row_of(text, "startup_final")

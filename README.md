@@ -113,6 +113,6 @@ The project also needs ngspice with d_cosim and Verilator (for `make dwa`), xsch
 | vref | input | 0.400 V, a gate input that draws no current |
 | clk | input | 32 MHz, 50 % duty |
 | rst_n | input | holds the DWA pointer at 0 while low |
-| trim0, trim1, trim2 | input | static trim code on dvdd levels, trim0 the LSB |
-| dout0 to dout6 | output | thermometer code, valid 1 ns after the falling clock edge |
+| trim0, trim1, trim2 | input | trim code on dvdd levels, trim0 the LSB, held while converting; chosen at the operating temperature and supply, and again when they move |
+| dout0 to dout6 | output | thermometer code, valid 1 ns after the falling clock edge with at most 20 fF on each pin |
 | dwa_delay | parameter | DWA output delay in simulation, 7.28 ns by default (the routed logic's slowest path at the slow corner) |

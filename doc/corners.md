@@ -27,7 +27,7 @@ The thresholds bench at ss_cold_rclow did not finish within its 10 minutes, so t
 
 Blocks, from `doc/runs/crossed_blocks.log` (signoff sim of opamp1_loop, opamp2_loop, vtoi_loop, startup, dac_compliance, clkbuf_duty and dwa_cosim_check at the eight corners, 2026-12-21):
 
-| Corner | opamp1 PM / UGF / CM PM | opamp2 PM / CM PM | V-to-I PM | start-up settle, final error | DAC settle, compliance (main, direct) | retime delay |
+| Corner | opamp1 PM / UGF / CM PM | opamp2 PM / CM PM | V-to-I PM | start-up settle, final error (DAC units and op-amp bias as the only bias loads) | DAC settle, compliance (main, direct) | retime delay |
 |---|---|---|---|---|---|---|
 | ss_cold_hv | 79.8 deg / 84.2 MHz / 56.1 deg | 73.2 / 59.7 deg | 104.9 deg | 2.83 us, 0.08 % | 0.29 ns, 0.18 / 0.18 V | 0.17 ns |
 | ff_hot_lv | 66.2 / 81.9 / 56.7 | 58.4 / 59.8 | 69.9 | 0.93 us, 0.22 % | 0.31 ns, 0.27 / 0.27 V | 0.17 ns |

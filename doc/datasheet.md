@@ -28,8 +28,8 @@ The integrators are active-RC, each on a fully differential two-stage Miller op-
 | vref | input | 0.400 V reference, a gate input that draws no current |
 | clk | input | 32 MHz clock, 50 % duty |
 | rst_n | input | holds the DWA pointer at 0 while low |
-| trim0, trim1, trim2 | input | static trim code on dvdd levels, trim0 the LSB |
-| dout0 to dout6 | output | thermometer code, valid 1 ns after the falling clock edge; the count of ones is the output code |
+| trim0, trim1, trim2 | input | trim code on dvdd levels, trim0 the LSB, held while converting and chosen at the operating temperature and supply (Operating conditions) |
+| dout0 to dout6 | output | thermometer code, valid 1 ns after the falling clock edge with at most 20 fF on each pin; the count of ones is the output code. The same nets switch the direct DAC, and the loop benches load each with 20 fF, so the loop figures hold for at most that load |
 
 ## Operating conditions
 
@@ -45,7 +45,7 @@ The integrators are active-RC, each on a fully differential two-stage Miller op-
 | Clock jitter (the model's assumption) | | | 5 | ps rms |
 | Trim code | 0 | 3 | 7 | |
 
-The trim code sets both integrators' capacitors to C = C_nom (0.70 + 0.10 code). It must bring integrator1's unity-gain frequency closest to fs / 2 pi; every bench picks it from an .ac of a replica integrator at its corner, which chose codes 0 to 7 over the corners (ss_hot code 0 with +0.3 % residue, ff_cold code 7 with -1.3 %, CI 2026-12-23a). The locked corners need 1.94 of the range's 2.0, so the two extreme corners take the end codes. The output code k (0 to 7) stands for (2k - 7)/7 of the 0.8 V differential peak full scale.
+The trim code sets both integrators' capacitors to C = C_nom (0.70 + 0.10 code). It must bring integrator1's unity-gain frequency closest to fs / 2 pi; every bench picks it from an .ac of a replica integrator at its corner, which chose codes 0 to 7 over the corners (ss_hot code 0 with +0.3 % residue, ff_cold code 7 with -1.3 %, CI 2026-12-23a). The code is chosen at the die's operating temperature and supply, and must be chosen again when they move. The SNDR figures hold only with the code so chosen. The locked corners need 1.94 of the range's 2.0, so the two extreme corners take the end codes. The output code k (0 to 7) stands for (2k - 7)/7 of the 0.8 V differential peak full scale.
 
 ## Results
 
@@ -69,7 +69,7 @@ The run named below, CI 2026-12-23a, is the first run of `.ci/run` on a clean cl
 | pm2: second op-amp differential phase margin in its integrator load | at least 45 | 60.24 | 67.04 | 73.98 | deg | schematic | CI 2026-12-23a |
 | cm_pm2: second op-amp common-mode loop phase margin | at least 45 | 54.9 | 55.87 | 59.29 | deg | schematic | CI 2026-12-23a |
 | vtoi_pm: V-to-I loop phase margin | at least 45 | 65.05 | 70.68 | 73.91 | deg | schematic | CI 2026-12-23a |
-| startup: DAC reference current within 1 % of final after avdd passes 90 % | at most 5 | 0.5167 | 0.9427 | 2.857 | us | schematic | CI 2026-12-23a |
+| startup: DAC reference current within 1 % of final after avdd passes 90 %; bias lines loaded by the DAC units and the op-amp bias only | at most 5 | 0.5167 | 0.9427 | 2.857 | us | schematic | CI 2026-12-23a |
 | dc_code: mean code error over 200 cycles after settling, -6 dBFS DC input, in % of full scale (transistors) | at most 1 | 0.07143 | 0.07143 | 0.2143 | % | extracted | CI 2026-12-23a |
 | transfer: mean code error across the input range, in % of full scale (transistors) | at most 1 | 0 | 0 to 0.1429 | 0.1429 | % | extracted | CI 2026-12-23a |
 | power: analog supply power, -6 dBFS DC input (transistors) | at most 11 | 2.971 | 2.971 | 2.971 | mW | extracted | CI 2026-12-23a |
@@ -105,6 +105,8 @@ The run named below, CI 2026-12-23a, is the first run of `.ci/run` on a clean cl
 | opamp1_out_cm: opamp1 output common mode in the loop bench, so that a saturated amplifier cannot pass | at least 0.45 and at most 0.65 | 0.5272 | 0.5362 | 0.5394 | V | extracted | CI 2026-12-23a |
 | opamp1_out_diff: opamp1 differential output in the loop bench, so that a saturated amplifier cannot pass | at least -20 and at most 20 | -7.322e-09 | -7.322e-09 | 5.507e-09 | mV | extracted | CI 2026-12-23a |
 <!-- end of results table -->
+
+The startup row's bench hangs on vbn, vbnc, vbp and vbpc only the fourteen DAC units and the op-amp bias diodes. The top level also hangs there the comparators, the ladder, the summer's current sinks and integrator1's common-mode source; the start-up time with those loads has not been measured here, so the row's figures stand for the bench's load alone.
 
 The model's own path delays, from its block figures, against the transistor bench loop_delay in the same run (CI 2026-12-23a; periods after the deciding clock edge):
 
