@@ -28,8 +28,8 @@ The integrators are active-RC, each on a fully differential two-stage Miller op-
 | vref | input | 0.400 V reference, a gate input that draws no current |
 | clk | input | 32 MHz clock, 50 % duty |
 | rst_n | input | holds the DWA pointer at 0 while low |
-| trim0, trim1, trim2 | input | trim code on dvdd levels, trim0 the LSB, held while converting and chosen at the operating temperature and supply (Operating conditions) |
-| dout0 to dout6 | output | thermometer code, valid 1 ns after the falling clock edge with at most 20 fF on each pin; the count of ones is the output code. The same nets switch the direct DAC, and the loop benches load each with 20 fF, so the loop figures hold for at most that load |
+| trim0, trim1, trim2 | input | trim code on dvdd levels, trim0 the LSB, held while converting; how it is chosen is under Operating conditions |
+| dout0 to dout6 | output | thermometer code, valid 1 ns after the falling clock edge with at most 20 fF on each pin, the loop benches' load on these nets, which also switch the direct DAC; the count of ones is the output code |
 
 ## Operating conditions
 
@@ -106,7 +106,7 @@ The run named below, CI 2026-12-23a, is the first run of `.ci/run` on a clean cl
 | opamp1_out_diff: opamp1 differential output in the loop bench, so that a saturated amplifier cannot pass | at least -20 and at most 20 | -7.322e-09 | -7.322e-09 | 5.507e-09 | mV | extracted | CI 2026-12-23a |
 <!-- end of results table -->
 
-The startup row's bench hangs on vbn, vbnc, vbp and vbpc only the fourteen DAC units and the op-amp bias diodes. The top level also hangs there the comparators, the ladder, the summer's current sinks and integrator1's common-mode source; the start-up time with those loads has not been measured here, so the row's figures stand for the bench's load alone.
+The top level also hangs the comparators, the ladder, the summer's current sinks and integrator1's common-mode source on the bias lines; the startup row's bench does not, and the start-up time with those loads has not been measured here.
 
 The model's own path delays, from its block figures, against the transistor bench loop_delay in the same run (CI 2026-12-23a; periods after the deciding clock edge):
 
