@@ -45,7 +45,7 @@ The integrators are active-RC, each on a fully differential two-stage Miller op-
 | Clock jitter (the model's assumption) | | | 5 | ps rms |
 | Trim code | 0 | 3 | 7 | |
 
-The trim code sets both integrators' capacitors to C = C_nom (0.70 + 0.10 code). It is the code for which UGF3 / (0.70 + 0.10 code) lies closest to fs / 2 pi, where UGF3 is integrator1's unity-gain frequency at code 3, which every bench measures from an .ac of a replica integrator at its corner. This rule chose codes 0 to 7 over the corners (ss_hot code 0 with +0.3 % residue, ff_cold code 7 with -1.3 %, CI 2026-12-23a). It is not always the code whose own unity-gain frequency lies closest, because the capacitance that does not scale with the code is left out: at ff_hot it is one code lower, and the SNDR there with the other code was not measured here. The code is chosen at the die's operating temperature and supply, and must be chosen again when they move. The SNDR figures hold only with the code so chosen. The locked corners need 1.94 of the range's 2.0, so the two extreme corners take the end codes. The output code k (0 to 7) stands for (2k - 7)/7 of the 0.8 V differential peak full scale.
+The trim code sets both integrators' capacitors to C = C_nom (0.70 + 0.10 code). It is the code for which UGF3 / (0.70 + 0.10 code) lies closest to fs / 2 pi, where UGF3 is integrator1's unity-gain frequency at code 3, which every bench measures from an .ac of a replica integrator at its corner. This rule chose codes 0 to 7 over the corners (ss_hot code 0 with +0.3 % residue, ff_cold code 7 with -1.3 %, CI 2026-12-23a). It is not always the code whose own unity-gain frequency lies closest, because the prediction leaves out the capacitance that does not scale with the code: at ff_hot it is one code lower, and the SNDR there with the other code was not measured here. The code is chosen at the die's operating temperature and supply, and must be chosen again when they move. The SNDR figures hold only with the code so chosen. The locked corners need 1.94 of the range's 2.0, so the two extreme corners take the end codes. The output code k (0 to 7) stands for (2k - 7)/7 of the 0.8 V differential peak full scale.
 
 ## Results
 
